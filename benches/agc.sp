@@ -1,0 +1,76 @@
+Sniffhold agc bench
+* ---------------------------------------------------------------------------
+* agc.sp  gain-mode sequence of the whole macro at 5.2 GHz
+* ---------------------------------------------------------------------------
+.include ../spice/sniffhold_analog.spice
+.include ../spice/sniffhold_cosim.spice
+.include ../spice/gain_controller_cosim.spice
+
+* ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+* sniffhold.agc reads these t_ and p_ values for its checkpoints.
+.param t_clock   = 25n
+.param t_reset   = 110n
+.param t_ramp0   = 0.6u
+.param t_ramp1   = 2.1u
+.param p_ramp0   = -45
+.param p_ramp1   = -8
+.param t_strong1 = 2.4u
+.param t_pd0     = 2.7u
+.param t_pd1     = 3.0u
+.param t_gap1    = 3.3u
+.param t_quiet   = 3.6u
+.param t_stop    = 9.4u
+.param t_edge    = 2n
+.param f_rf      = 5.2g
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+vvcc   vcc    0      {vcc}
+vvdd   vdd    0      {vdd}
+iibias 0      ibias  50u
+ribias ibias  0      10meg
+vvref  vrefs  0      0.6
+rvref  vrefs  vref   100
+
+* ---------------------------------------------------------------------------
+* Clock, reset and power-down
+* ---------------------------------------------------------------------------
+vclk   clks   0  pulse(0 {vdd} 5n 100p 100p {t_clock/2-100p} {t_clock})
+rclk   clks   clk    100
+vrst   rsts   0  pwl(0 0 {t_reset} 0 {t_reset+200p} {vdd})
+rrst   rsts   rst_n  100
+vpd    pds    0  pwl(0 0 {t_pd0} 0 {t_pd0+200p} {vdd} {t_pd1} {vdd} {t_pd1+200p} 0)
+rpd    pds    pd     100
+
+* ---------------------------------------------------------------------------
+* RF source and load
+* ---------------------------------------------------------------------------
+* The envelope ramps linearly in dBm; 0.6325 V is the EMF whose available
+* power into 50 ohm is 0 dBm.
+vgate  gate   0  pwl(0 0 {t_ramp0} 0 {t_ramp0+t_edge} 1 {t_strong1} 1 {t_strong1+t_edge} 0
++                    {t_gap1} 0 {t_gap1+t_edge} 1 {t_quiet} 1 {t_quiet+t_edge} 0)
+brf    emf    0  v = v(gate) * 0.6325 * pow(10, min({p_ramp1}, {p_ramp0} + ({p_ramp1}-{p_ramp0})
++                    * (time-{t_ramp0}) / ({t_ramp1}-{t_ramp0})) / 20) * sin(6.283185307 * {f_rf} * time)
+rsrc   emf    rfin   50
+rload  rfout  0      50
+
+* ---------------------------------------------------------------------------
+* Macro and its next stage
+* ---------------------------------------------------------------------------
+xdut   rfin rfout vcc vdd 0 ibias vref clk rst_n pd mode0 mode1  sniffhold_cosim
+xnext0 next0 mode0 vdd 0  sg13g2_buf_1
+xnext1 next1 mode1 vdd 0  sg13g2_buf_1
+
+.tran 10p {t_stop} 0 1n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata agc.dat v(mode0) v(mode1)
+.endc
+.end

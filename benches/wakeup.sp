@@ -1,0 +1,77 @@
+Sniffhold wakeup bench
+* ---------------------------------------------------------------------------
+* wakeup.sp  stage currents after PD release from each stored mode
+* ---------------------------------------------------------------------------
+.include ../spice/sniffhold_analog.spice
+.include ../spice/sniffhold.spice
+.include ../build/rtl/gain_controller.spice
+
+* ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+* Mode 4 after reset, a burst for mode 1, then the climb gives modes 2 and 3.
+* sniffhold.wakeup reads the t_down_m and t_up_m pairs.
+.param t_clock   = 25n
+.param t_reset   = 110n
+.param t_down_m4 = 0.5u
+.param t_up_m4   = 0.9u
+.param t_burst0  = 1.6u
+.param t_burst1  = 1.75u
+.param t_down_m1 = 2.05u
+.param t_up_m1   = 2.45u
+.param t_down_m2 = 4.8u
+.param t_up_m2   = 5.2u
+.param t_down_m3 = 7.5u
+.param t_up_m3   = 7.9u
+.param t_stop    = 8.5u
+.param p_burst   = -8
+.param f_rf      = 5.2g
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+vvcc   vcc    0      {vcc}
+vvdd   vdd    0      {vdd}
+iibias 0      ibias  50u
+ribias ibias  0      10meg
+vvref  vrefs  0      0.6
+rvref  vrefs  vref   100
+
+* ---------------------------------------------------------------------------
+* Clock, reset and power-down
+* ---------------------------------------------------------------------------
+vclk   clks   0  pulse(0 {vdd} 5n 100p 100p {t_clock/2-100p} {t_clock})
+rclk   clks   clk    100
+vrst   rsts   0  pwl(0 0 {t_reset} 0 {t_reset+200p} {vdd})
+rrst   rsts   rst_n  100
+vpd    pds    0  pwl(0 0 {t_down_m4} 0 {t_down_m4+200p} {vdd} {t_up_m4} {vdd} {t_up_m4+200p} 0
++                    {t_down_m1} 0 {t_down_m1+200p} {vdd} {t_up_m1} {vdd} {t_up_m1+200p} 0
++                    {t_down_m2} 0 {t_down_m2+200p} {vdd} {t_up_m2} {vdd} {t_up_m2+200p} 0
++                    {t_down_m3} 0 {t_down_m3+200p} {vdd} {t_up_m3} {vdd} {t_up_m3+200p} 0)
+rpd    pds    pd     100
+
+* ---------------------------------------------------------------------------
+* RF burst and load
+* ---------------------------------------------------------------------------
+vgate  gate   0  pwl(0 0 {t_burst0} 0 {t_burst0+2n} 1 {t_burst1} 1 {t_burst1+2n} 0)
+brf    emf    0  v = v(gate) * 0.6325 * pow(10, {p_burst}/20) * sin(6.283185307 * {f_rf} * time)
+rsrc   emf    rfin   50
+rload  rfout  0      50
+
+* ---------------------------------------------------------------------------
+* Macro and its next stage
+* ---------------------------------------------------------------------------
+xdut   rfin rfout vcc vdd 0 ibias vref clk rst_n pd mode0 mode1  sniffhold
+xnext0 next0 mode0 vdd 0  sg13g2_buf_1
+xnext1 next1 mode1 vdd 0  sg13g2_buf_1
+
+.tran 10p {t_stop} 0 1n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat v(mode0) v(mode1) v(vcc) v(xdut.xana.c1) v(xdut.xana.c2)
+.endc
+.end

@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# agc.py  gain-mode checkpoints of the agc bench
+# ---------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+from .waves import MeasurementError, deck_parameters, logic_levels, read_table, run_folder, setting
+
+DECK = Path("benches/agc.sp")
+TABLE = "agc.dat"
+NEEDED = ("t_clock", "t_ramp0", "t_ramp1", "p_ramp0", "p_ramp1", "t_strong1", "t_pd0", "t_pd1", "t_gap1", "t_quiet", "t_stop")
+HOLD_CYCLES = 64
+MIN_STAY_CYCLES = 2
+QUIET_SETTLE = 0.4e-6
+
+
+def mode_trace(time, mode0, mode1, vdd):
+    """(times of change, modes) of MODE[1:0]; MODE = 3 is mode 4."""
+    both = numpy.where(mode0 > vdd / 2, 1, 0) + numpy.where(mode1 > vdd / 2, 2, 0)
+    changes = numpy.flatnonzero(both[1:] != both[:-1]) + 1
+    starts = numpy.concatenate(([0], changes))
+    return time[starts], both[starts] + 1
+
+
+def mode_at(times, modes, when):
+    index = numpy.searchsorted(times, when, side="right") - 1
+    if index < 0:
+        raise MeasurementError(f"no mode is known at {when:.4g} s")
+    return int(modes[index])
+
+
+def stays(times, modes, start, stop):
+    """The modes met between start and stop, with how long each stayed (the last one until stop)."""
+    found = []
+    for index, (begin, mode) in enumerate(zip(times, modes)):
+        end = times[index + 1] if index + 1 < len(times) else math.inf
+        if end <= start or begin >= stop:
+            continue
+        found.append((int(mode), min(end, stop) - max(begin, start), max(begin, start)))
+    return found
+
+
+def ramp_level(schedule, when):
+    """Available input power of the rising ramp at a time, in dBm."""
+    share = (when - schedule["t_ramp0"]) / (schedule["t_ramp1"] - schedule["t_ramp0"])
+    return schedule["p_ramp0"] + min(max(share, 0.0), 1.0) * (schedule["p_ramp1"] - schedule["p_ramp0"])
+
+
+def checkpoints(times, modes, schedule):
+    """[(name, passed)] of the gain-mode sequence, and the ramp's step levels in dBm."""
+    clock = schedule["t_clock"]
+    results = [("reset gives mode 4", mode_at(times, modes, schedule["t_ramp0"] - 2 * clock) == 4)]
+
+    ramp = stays(times, modes, schedule["t_ramp0"], schedule["t_strong1"])
+    order = [mode for mode, _, _ in ramp]
+    results.append(("ramp passes 4, 3, 2, 1 in order", order == [4, 3, 2, 1]))
+    results.append(("ramp holds modes 3 and 2 two cycles each",
+                    all(length >= MIN_STAY_CYCLES * clock for mode, length, _ in ramp[1:-1]) and len(ramp) == 4))
+    levels = {f"step{mode}_dbm": ramp_level(schedule, begin) for mode, _, begin in ramp[1:] if mode in (1, 2, 3)}
+
+    for name, when in (("mode 1 after the strong input", schedule["t_strong1"] - clock),
+                       ("mode 1 in the gap before PD", schedule["t_pd0"] - clock),
+                       ("mode 1 held in PD", (schedule["t_pd0"] + schedule["t_pd1"]) / 2),
+                       ("mode 1 on waking in the gap", schedule["t_pd1"] + 12 * clock),
+                       ("mode 1 at the end of the gap", schedule["t_gap1"] - clock),
+                       ("mode 1 before the quiet interval", schedule["t_quiet"] - clock)):
+        results.append((name, mode_at(times, modes, when) == 1))
+
+    hold = HOLD_CYCLES * clock
+    quiet = stays(times, modes, schedule["t_quiet"], schedule["t_stop"])
+    results.append(("quiet climbs 1, 2, 3, 4 in order", [mode for mode, _, _ in quiet] == [1, 2, 3, 4]))
+    for mode, periods in ((2, 1.5), (3, 2.5), (4, 3.25)):
+        when = schedule["t_quiet"] + QUIET_SETTLE + periods * hold
+        if when < schedule["t_stop"]:
+            results.append((f"mode {mode} after {periods:g} hold intervals of quiet", mode_at(times, modes, when) == mode))
+        else:
+            results.append((f"mode {mode} after {periods:g} hold intervals of quiet (the run ends first)", False))
+    rises = [begin for _, _, begin in quiet[1:]]
+    for first, second in zip(rises, rises[1:]):
+        results.append((f"climb step of {(second - first) / clock:.1f} cycles is one hold interval", abs(second - first - hold) <= 2 * clock))
+    for missing in range(len(rises) - 1, 2):
+        results.append(("climb step missing", False))
+    return results, levels
+
+
+def main():
+    try:
+        folder = run_folder()
+        vdd = setting("SIGNOFF_VDD")
+        schedule = deck_parameters(DECK)
+        if absent := [name for name in NEEDED if name not in schedule]:
+            raise MeasurementError(f"{DECK} sets no {', '.join(absent)}")
+        table = read_table(folder / TABLE, ["v(mode0)", "v(mode1)"])
+        if table["time"][-1] < schedule["t_stop"] * 0.999:
+            raise MeasurementError(f"the run stopped at {table['time'][-1]:.4g} s, before {schedule['t_stop']:.4g} s")
+        times, modes = mode_trace(table["time"], table["v(mode0)"], table["v(mode1)"], vdd)
+        results, levels = checkpoints(times, modes, schedule)
+    except MeasurementError as error:
+        print(f"agc: {error}", file=sys.stderr)
+        return 1
+    for name, passed in results:
+        print(f"checkpoint {'met ' if passed else 'MISSED'}  {name}")
+    for name, value in sorted(levels.items()):
+        print(f"{name} = {value:.3f}")
+    print(f"mode_checks = {len(results)}")
+    print(f"mode_errors = {sum(not passed for _, passed in results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# thresholds.py  input-referred mode thresholds under mismatch
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+from .waves import MeasurementError, read_table, run_folder, setting
+
+FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
+PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
+RAMP = {"p_start": -36.0, "p_stop": -12.0, "t_start": 100e-9, "t_stop": 1100e-9}
+F_RF = 5.2e9
+EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
+MINUTES = 12
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+DECK = """\
+* thresholds {label}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/sniffhold_analog.spice"
+
+vvcc   vcc    0      {{vcc}}
+vvdd   vdd    0      {{vdd}}
+iibias 0      ibias  50u
+ribias ibias  0      10meg
+vvref  vrefs  0      0.6
+rvref  vrefs  vref   100
+rpd    pd     0      100
+
+* mode 4 through kit buffers
+xleg0  leg_en0 0    vdd 0  sg13g2_buf_1
+xleg1  leg_en1 0    vdd 0  sg13g2_buf_1
+xleg2  leg_en2 vdd  vdd 0  sg13g2_buf_1
+
+* rising ramp, linear in dBm
+brf    emf    0  v = {emf0} * pow(10, min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, time-{t_start})
++                    / ({t_stop}-{t_start})) / 20) * sin(6.283185307 * {f_rf} * time)
+vacin  emf    emfac  dc 0 ac 1
+rsrc   emfac  rfin   50
+rload  rfout  0      50
+
+xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 flash2  sniffhold_analog
+xnext0 next0 flash0 vdd 0  sg13g2_buf_1
+xnext1 next1 flash1 vdd 0  sg13g2_buf_1
+xnext2 next2 flash2 vdd 0  sg13g2_buf_1
+
+.control
+set num_threads=1
+ac lin 1 {f_rf} {f_rf}
+let s1gain_db = db(v(xdut.c1))
+print s1gain_db
+tran 10p {t_stop} 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {columns}
+.endc
+.end
+"""
+
+
+def mismatch_free(header):
+    """The same corner's header with every _mismatch section replaced by its plain one."""
+    lines = header.split("\n")
+    changed = [re.sub(r"(?i)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", line) for line in lines]
+    if changed == lines:
+        raise MeasurementError("the header loads no _mismatch section, so no mismatch-free run can be derived")
+    return "\n".join(changed)
+
+
+def ramp_level(time, ramp=RAMP):
+    share = (numpy.asarray(time) - ramp["t_start"]) / (ramp["t_stop"] - ramp["t_start"])
+    return ramp["p_start"] + numpy.clip(share, 0.0, 1.0) * (ramp["p_stop"] - ramp["p_start"])
+
+
+def trip_times(time, volts, vdd):
+    """Time of the first rising crossing of vdd/2 after the ramp starts, by interpolation."""
+    high = volts > vdd / 2
+    if high[time >= RAMP["t_start"]][0]:
+        raise MeasurementError("a comparator is already set when the ramp starts")
+    rising = numpy.flatnonzero(~high[:-1] & high[1:] & (time[1:] > RAMP["t_start"]))
+    if not len(rising):
+        raise MeasurementError("a comparator never trips during the ramp")
+    index = rising[0]
+    share = (vdd / 2 - volts[index]) / (volts[index + 1] - volts[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def envelope(time, volts, when, periods=4):
+    """Half the peak-to-peak swing over a few RF periods just before a time."""
+    window = (time > when - periods / F_RF) & (time <= when)
+    if window.sum() < 8:
+        raise MeasurementError("too few samples to measure an RF amplitude")
+    return float((volts[window].max() - volts[window].min()) / 2)
+
+
+def simulate(folder, label, header, netlist, root):
+    """One run; returns (trip levels in dBm, stage-1 gain in dB, c1 amplitude and detector change at T1)."""
+    table = f"{label}.dat"
+    (folder / f"{label}.header.spice").write_text(header)
+    values = dict(RAMP, label=label, header=folder / f"{label}.header.spice", netlist=netlist, root=root,
+                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES))
+    (folder / f"{label}.sp").write_text(DECK.format(**values))
+    with open(folder / f"{label}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=MINUTES * 60)
+    text = (folder / f"{label}.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
+        raise MeasurementError(f"ngspice failed in the {label} run; see {folder / (label + '.log')}")
+    gain = re.search(r"(?m)^s1gain_db\s*=\s*(\S+)", text)
+    if not gain:
+        raise MeasurementError(f"the {label} run printed no stage-1 gain")
+    columns = read_table(folder / table, list(FLASH + PROBES))
+    vdd = setting("SIGNOFF_VDD")
+    trips = [trip_times(columns["time"], columns[name], vdd) for name in FLASH]
+    first = trips[0]
+    swing = envelope(columns["time"], columns["v(xdut.c1)"], first)
+    detector = columns["v(xdut.vdet)"] - columns["v(xdut.vrep)"]
+    change = float(numpy.interp(first, columns["time"], detector) - detector[columns["time"] <= RAMP["t_start"]].mean())
+    return [float(ramp_level(when)) for when in trips], float(gain[1]), swing, change
+
+
+def main():
+    try:
+        folder = run_folder()
+        root = Path.cwd()
+        if not os.environ.get("SIGNOFF_SEED"):
+            raise MeasurementError("the thresholds bench runs only on a mismatch sample (samples = N)")
+        header = Path(os.environ.get("SIGNOFF_HEADER", "")).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        sampled = simulate(folder, "sampled", header, netlist, root)
+        nominal = simulate(folder, "nominal", mismatch_free(header), netlist, root)
+    except (MeasurementError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"thresholds: {error}", file=sys.stderr)
+        return 1
+    for index, (level, reference) in enumerate(zip(sampled[0], nominal[0]), start=1):
+        print(f"t{index}_dbm = {level:.4f}")
+        print(f"t{index}_nominal_dbm = {reference:.4f}")
+        print(f"dev{index}_db = {abs(level - reference):.4f}")
+    print(f"s1gain_db = {sampled[1]:.4f}")
+    print(f"s1gain_dev_db = {sampled[1] - nominal[1]:.4f}")
+    print(f"c1_t1_mv = {sampled[2] * 1e3:.3f}")
+    print(f"vdet_t1_mv = {sampled[3] * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# test_agc.py  gain-mode checkpoints of the agc bench
+# ---------------------------------------------------------------------------
+import numpy
+import pytest
+
+from helpers import ROOT, run_post, write_table
+from sniffhold import agc
+from sniffhold.waves import deck_parameters
+
+CLOCK = 25e-9
+HOLD = 64 * CLOCK
+
+
+@pytest.fixture(scope="module")
+def schedule():
+    return deck_parameters(ROOT / agc.DECK)
+
+
+def modes_to_pins(time, changes, vdd=1.2):
+    """MODE[1:0] pin voltages for a list of (time, mode) changes, mode 4 = MODE 3."""
+    code = numpy.zeros(len(time), dtype=int)
+    for when, mode in changes:
+        code[time >= when] = mode - 1
+    return (code & 1) * vdd, (code >> 1 & 1) * vdd
+
+
+def good_changes(schedule):
+    ramp0, ramp1 = schedule["t_ramp0"], schedule["t_ramp1"]
+    span = ramp1 - ramp0
+    climb = schedule["t_quiet"] + 0.3e-6
+    return [(0.0, 4), (ramp0 + 0.3 * span, 3), (ramp0 + 0.5 * span, 2), (ramp0 + 0.7 * span, 1),
+            (climb + HOLD, 2), (climb + 2 * HOLD, 3), (climb + 3 * HOLD, 4)]
+
+
+def errors_for(schedule, changes):
+    time = numpy.linspace(0, schedule["t_stop"], 200001)
+    mode0, mode1 = modes_to_pins(time, changes)
+    times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
+    results, levels = agc.checkpoints(times, modes, schedule)
+    return sum(not passed for _, passed in results), levels
+
+
+def test_deck_sets_every_time(schedule):
+    assert all(name in schedule for name in agc.NEEDED)
+    assert schedule["t_pd1"] - schedule["t_pd0"] > 0
+    assert schedule["t_gap1"] - schedule["t_strong1"] < HOLD
+
+
+def test_good_sequence_has_no_error(schedule):
+    errors, levels = errors_for(schedule, good_changes(schedule))
+    assert errors == 0
+    span = schedule["p_ramp1"] - schedule["p_ramp0"]
+    assert levels["step3_dbm"] == pytest.approx(schedule["p_ramp0"] + 0.3 * span, abs=0.01)
+    assert levels["step1_dbm"] == pytest.approx(schedule["p_ramp0"] + 0.7 * span, abs=0.01)
+
+
+def test_swapped_taps_are_caught(schedule):
+    changes = good_changes(schedule)
+    changes[1], changes[2] = (changes[1][0], 2), (changes[2][0], 3)
+    assert errors_for(schedule, changes)[0] >= 1
+
+
+def test_skipped_mode_is_caught(schedule):
+    changes = [change for change in good_changes(schedule) if change[1] != 2 or change[0] > schedule["t_quiet"]]
+    assert errors_for(schedule, changes)[0] >= 1
+
+
+def test_short_stay_is_caught(schedule):
+    changes = good_changes(schedule)
+    changes[2] = (changes[3][0] - CLOCK, 2)
+    assert errors_for(schedule, changes)[0] >= 1
+
+
+def test_forgetting_the_mode_in_pd_is_caught(schedule):
+    changes = good_changes(schedule) + [(schedule["t_pd1"] + CLOCK, 4), (schedule["t_gap1"], 1)]
+    changes.sort()
+    assert errors_for(schedule, changes)[0] >= 1
+
+
+def test_half_hold_interval_is_caught(schedule):
+    changes = good_changes(schedule)
+    climb = schedule["t_quiet"] + 0.3e-6
+    changes[4:] = [(climb + HOLD / 2, 2), (climb + HOLD, 3), (climb + 1.5 * HOLD, 4)]
+    assert errors_for(schedule, changes)[0] >= 2
+
+
+def test_post_prints_errors(tmp_path, schedule):
+    time = numpy.linspace(0, schedule["t_stop"], 50001)
+    mode0, mode1 = modes_to_pins(time, good_changes(schedule))
+    write_table(tmp_path / agc.TABLE, {"time": time, "v(mode0)": mode0, "v(mode1)": mode1})
+    code, figures, text = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code == 0, text
+    assert figures["mode_errors"] == 0
+
+
+def test_short_run_fails(tmp_path, schedule):
+    time = numpy.linspace(0, schedule["t_stop"] / 2, 5001)
+    mode0, mode1 = modes_to_pins(time, good_changes(schedule))
+    write_table(tmp_path / agc.TABLE, {"time": time, "v(mode0)": mode0, "v(mode1)": mode1})
+    code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and "mode_errors" not in figures
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and not figures
+    (tmp_path / agc.TABLE).write_text("time v(mode0) v(mode1)\n0 0 nonsense\n1e-9 0 0\n2e-9 0 0\n")
+    code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and not figures
