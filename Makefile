@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, test and sign-off targets of Sniffhold
+# ---------------------------------------------------------------------------
+PYTHON ?= python3
+CONFIG := signoff/sniffhold.toml
+
+.PHONY: all setup tables test agc signoff pending clean
+
+all: rtl
+
+include synth/rtl.mk
+
+setup:
+	bash scripts/setup.sh
+
+tables:
+	$(PYTHON) scripts/sizing_tables.py
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+agc: rtl
+	signoff sim $(CONFIG) agc --corner typical
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
