@@ -8,9 +8,9 @@ Sniffhold power-down current bench
 
 .param t_clock = 25n
 .param t_reset = 110n
-.param t_down  = 0.3u
-.param t_from  = 1.2u
-.param t_to    = 2.0u
+.param t_down  = 0.2u
+.param t_from  = 0.5u
+.param t_to    = 0.8u
 
 * supplies and references
 vvcc   vcc    0      {vcc}

@@ -3,14 +3,15 @@ Sniffhold wakeup bench
 * wakeup.sp  stage currents after PD release from each stored mode
 * ---------------------------------------------------------------------------
 .include ../spice/sniffhold_analog.spice
-.include ../spice/sniffhold.spice
-.include ../build/rtl/gain_controller.spice
+.include ../spice/sniffhold_cosim.spice
+.include ../spice/gain_controller_cosim.spice
 
 * ---------------------------------------------------------------------------
 * Schedule
 * ---------------------------------------------------------------------------
 * Mode 4 after reset, a burst for mode 1, then the climb gives modes 2 and 3.
-* sniffhold.wakeup reads the t_down_m and t_up_m pairs.
+* sniffhold.wakeup reads the t_down_m and t_up_m pairs. The run is 8.5 us
+* long with an RF burst, so the controller runs in Icarus.
 .param t_clock   = 25n
 .param t_reset   = 110n
 .param t_down_m4 = 0.5u
@@ -61,7 +62,7 @@ rload  rfout  0      50
 * ---------------------------------------------------------------------------
 * Macro and its next stage
 * ---------------------------------------------------------------------------
-xdut   rfin rfout vcc vdd 0 ibias vref clk rst_n pd mode0 mode1  sniffhold
+xdut   rfin rfout vcc vdd 0 ibias vref clk rst_n pd mode0 mode1  sniffhold_cosim
 xnext0 next0 mode0 vdd 0  sg13g2_buf_1
 xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 

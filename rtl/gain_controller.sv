@@ -13,7 +13,7 @@ module gain_controller (
 );
 
     localparam logic [3:0] BLANK_CYCLES = 4'd8;
-    localparam logic [5:0] HOLD_LAST    = 6'd63;
+    localparam logic [5:0] HOLD_LAST    = 6'd63;    // 64 cycles of demand
 
     localparam logic [1:0] MODE_1 = 2'd0;
     localparam logic [1:0] MODE_2 = 2'd1;
@@ -42,11 +42,10 @@ module gain_controller (
     logic reset_sync_n;
 
     // The PD and reset synchronisers capture on the falling edge, so the
-    // gated flops sample them half a cycle later. This keeps every crossing
-    // through the clock gate free of hold races, also in zero-delay gate
-    // simulation.
-
-    // power-down synchroniser, ungated clock
+    // gated flops sample them half a cycle later and no crossing through the
+    // clock gate has a hold race, even in zero-delay gate simulation. The PD
+    // synchroniser is reset by rst_n itself, because the reset synchroniser
+    // runs on the gated clock.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             pd_meta <= 1'b0;
@@ -97,10 +96,12 @@ module gain_controller (
     logic [1:0] demand;
 
     always_comb
-        if      (flash_sync[2]) demand = MODE_1;
-        else if (flash_sync[1]) demand = MODE_2;
-        else if (flash_sync[0]) demand = MODE_3;
-        else                    demand = MODE_4;
+        casez (flash_sync)
+            3'b1??:  demand = MODE_1;
+            3'b01?:  demand = MODE_2;
+            3'b001:  demand = MODE_3;
+            default: demand = MODE_4;
+        endcase
 
     // -----------------------------------------------------------------------
     // Blanking, hold count and mode
@@ -125,7 +126,9 @@ module gain_controller (
         else
             next_mode = mode;
 
-    // The hold count wraps from 63 to 0 on the step itself.
+    // leg_en has flops of its own, so the leg switches never see a decoding
+    // glitch when two bits of mode change. The hold count wraps from 63 to 0
+    // on the step itself.
     always_ff @(posedge gated_clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
             asleep      <= 1'b0;

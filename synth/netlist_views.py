@@ -72,6 +72,12 @@ def net_names(module):
             suffix = f"_{index}" if len(bits) > 1 else ""
             names[bit] = plain_name(name) + suffix
 
+    # Sanitising can make two names equal, so a repeat falls back to n<bit>.
+    seen = set()
+    for bit in sorted(names):
+        if names[bit] in seen:
+            names[bit] = f"n{bit}"
+        seen.add(names[bit])
     return names
 
 

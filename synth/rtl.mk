@@ -52,9 +52,12 @@ $(RTL_BUILD)/gain_controller.spice $(RTL_BUILD)/gain_controller_gates.v &: \
 	    --verilog-out $(RTL_BUILD)/gain_controller_gates.v
 
 # d_cosim takes the first root module as the design, so the kit library is
-# compiled with gain_controller as the only root.
+# compiled with gain_controller as the only root. Icarus prints a note for
+# every specify path of the kit models that it skips, so these go to a log.
 $(RTL_BUILD)/gain_controller_gates.vvp: $(RTL_BUILD)/gain_controller_gates.v $(RTL_KIT_MODELS)
-	iverilog -g2012 -s gain_controller -o $@ $(RTL_BUILD)/gain_controller_gates.v $(RTL_KIT_MODELS)
+	iverilog -g2012 -s gain_controller -o $@ $(RTL_BUILD)/gain_controller_gates.v \
+	    $(RTL_KIT_MODELS) 2> $(RTL_BUILD)/iverilog.log \
+	    || { cat $(RTL_BUILD)/iverilog.log; exit 1; }
 
 .PHONY: clean-rtl
 clean-rtl:

@@ -56,11 +56,12 @@ module gain_controller_tb;
     int decode_errors = 0;
     int gated_edges   = 0;
 
-    // outputs sampled 1 ns after every clock edge
+    // Outputs are sampled 1 ns after every clock edge. Each output goes to
+    // $isunknown alone, because Icarus 13 returns 1 for any concatenation.
     always @(clk) begin
         #1;
         if (monitoring) begin
-            if ($isunknown({leg_en, mode}))
+            if ($isunknown(leg_en) || $isunknown(mode))
                 unknown_count++;
             else if (leg_en !== legs_of(mode))
                 decode_errors++;
@@ -123,6 +124,7 @@ module gain_controller_tb;
     int         clock_count;
     logic [1:0] modes_seen[$];
     int         change_edges[$];
+    string      detail;
 
     initial begin
         rst_n = 1'b1;
@@ -201,12 +203,13 @@ module gain_controller_tb;
             step(1);
             ok &= (mode === MODE_1) && (leg_en === 3'b000);
         end
-        ok &= (gated_edges == clock_count);
+        clock_count = gated_edges - clock_count;
+        ok &= (clock_count == 0);
         pd = 1'b0;
         edges_to_change(4 * HOLD, edges);
         ok &= (edges == WAKE_STEP) && (mode === MODE_2);
         report("pd_hold", ok, $sformatf("step %0d edges after PD release, %0d gated edges in PD",
-                                        edges, gated_edges - clock_count));
+                                        edges, clock_count));
 
         // alternating 000 and 001 from mode 1
         flash = 3'b111;
@@ -229,7 +232,10 @@ module gain_controller_tb;
             ok &= (modes_seen[0] === MODE_2) && (modes_seen[1] === MODE_3);
             ok &= (change_edges[0] == FIRST_STEP) && (change_edges[1] == FIRST_STEP + HOLD);
         end
-        report("alternating", ok, $sformatf("modes %p at edges %p", modes_seen, change_edges));
+        detail = $sformatf("%0d changes", modes_seen.size());
+        foreach (modes_seen[index])
+            detail = {detail, $sformatf(", to %b at edge %0d", modes_seen[index], change_edges[index])};
+        report("alternating", ok, detail);
 
         // non-thermometer codes
         reset_pulse(3'b000);
