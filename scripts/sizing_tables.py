@@ -179,7 +179,7 @@ def main():
     tables = {}
     for nx in arguments.nx:
         operating, sparams = run_sweep(nx, arguments.corner, vbe_values)
-        rows = [row for row in reduce(nx, operating, sparams) if row["ic_per_emitter_ua"] <= 3000]
+        rows = [row for row in reduce(nx, operating, sparams) if 5 <= row["ic_per_emitter_ua"] <= 3000]
         write_table(rows, arguments.out / f"npn13G2_nx{nx}_{arguments.corner}.csv")
         tables[nx] = rows
         best = min(rows, key=lambda row: row["nfmin_db"])

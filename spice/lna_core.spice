@@ -1,0 +1,220 @@
+* ---------------------------------------------------------------------------
+* lna_core.spice  two-stage cascode HBT amplifier core
+* ---------------------------------------------------------------------------
+
+.subckt lna_core b1 e1 c1 c2 out vcc vss pd ibs1 ibs2 ibl1 ibl2 ibl4
+
+* ---------------------------------------------------------------------------
+* Stage 1 input, power-constrained simultaneous noise and input match
+* ---------------------------------------------------------------------------
+* Cex sets the optimum source impedance near 50 ohm while the array stays at
+* the current density of least NFmin; Le then sets the real part of the
+* input impedance and Lb, outside the core, cancels the reactance.
+xcin    b1     base1  cap_cmim w=51.64u l=51.64u      $ 4 pF DC block, 8 ohm at 5.2 GHz
+xcex    base1  e1     cap_cmim w=11.55u l=11.55u      $ 200 fF Cex, Zopt 65-j19 against Zin 50
+xcwb    base1  vss    cparasitic c=20f
+
+* input array, 32 x Nx=2 at 62.5 uA per emitter (table Nx=1, 59-70 uA row,
+* NFmin 0.29 dB and fT 62-72 GHz at typical)
+xq1_00  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_01  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_02  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_03  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_04  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_05  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_06  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_07  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_08  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_09  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_10  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_11  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_12  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_13  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_14  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_15  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_16  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_17  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_18  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_19  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_20  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_21  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_22  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_23  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_24  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_25  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_26  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_27  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_28  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_29  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_30  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_31  q1c    base1  e1     vss    npn13G2 Nx=2
+
+* ---------------------------------------------------------------------------
+* Stage 1 bias reference
+* ---------------------------------------------------------------------------
+* The reference runs at half the array's current density (31 uA per
+* emitter), so its emitter resistor lifts the base by Vt*ln2. Its base
+* resistor is four times the feed resistor, matching the base-current drop
+* of the array at the 4:1 current ratio.
+xmp1d   ibs1   ibs1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8    $ 50 uA in
+xmp1o   ref1   ibs1   vcc    vcc    sg13_hv_pmos w=800u l=0.45u ng=160  $ 1.0 mA out, 20:1
+xqr1_00 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_01 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_02 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_03 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_04 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_05 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_06 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_07 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_08 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_09 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_10 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_11 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_12 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_13 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_14 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_15 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_16 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_17 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_18 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_19 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_20 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_21 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_22 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_23 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_24 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_25 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_26 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_27 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_28 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_29 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_30 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_31 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xrbr1   ref1   rbase1 vss    rppd w=1u  l=27.42u b=0   $ 7.2 kohm, 4 x feed
+xrdeg1  remit1 vss    vss    rppd w=10u l=0.65u  b=0   $ 24 ohm, 24 mV at 1 mA
+xcref1  ref1   vss    cap_cmim w=25.82u l=25.82u      $ 1 pF
+xmn1    ref1   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+
+* feed resistor 1.8 kohm keeps the base node (5 pF with the DC block) under
+* 12 ns at slow_cold
+xrf1    ref1   base1  vss    rppd w=1u  l=6.65u  b=0
+
+* ---------------------------------------------------------------------------
+* Stage 1 cascode
+* ---------------------------------------------------------------------------
+* 4 x Nx=8 at 125 uA per emitter (table 117-138 uA row, fT 107-120 GHz)
+xqc1_0  c1     cb1    q1c    vss    npn13G2 Nx=8
+xqc1_1  c1     cb1    q1c    vss    npn13G2 Nx=8
+xqc1_2  c1     cb1    q1c    vss    npn13G2 Nx=8
+xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8
+xrs1    vcc    cb1    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
+xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
+xcwc1   c1     vss    cparasitic c=20f
+
+* ---------------------------------------------------------------------------
+* Stage 2 leg references
+* ---------------------------------------------------------------------------
+* Each reference is one Nx=1 device at 80 uA. Its emitter resistor carries
+* the unit's emitter drop plus Vt*ln2.5 for the density ratio, and its base
+* resistor is ten times a unit's feed resistor. A leg whose pin carries no
+* current leaves its units off.
+* base unit, 20 uA in, 4:1
+xmpsd   ibs2   ibs2   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8
+xmpso   refs   ibs2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
+xqrs    refs   rbs    res    vss    npn13G2 Nx=1
+xrbrs   refs   rbs    vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
+xrrs    res    vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
+xcrs    refs   vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
+xmns    refs   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+* leg 1, 20 uA in, 4:1
+xmpl1d  ibl1   ibl1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8
+xmpl1o  refl1  ibl1   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
+xqrl1   refl1  rbl1   rel1   vss    npn13G2 Nx=1
+xrbrl1  refl1  rbl1   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
+xrrl1   rel1   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
+xcrl1   refl1  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
+xmnl1   refl1  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+* leg 2, 40 uA in, 2:1
+xmpl2d  ibl2   ibl2   vcc    vcc    sg13_hv_pmos w=80u  l=0.45u ng=16
+xmpl2o  refl2  ibl2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
+xqrl2   refl2  rbl2   rel2   vss    npn13G2 Nx=1
+xrbrl2  refl2  rbl2   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
+xrrl2   rel2   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
+xcrl2   refl2  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
+xmnl2   refl2  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+* leg 4, 80 uA in, 1:1
+xmpl4d  ibl4   ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
+xmpl4o  refl4  ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
+xqrl4   refl4  rbl4   rel4   vss    npn13G2 Nx=1
+xrbrl4  refl4  rbl4   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
+xrrl4   rel4   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
+xcrl4   refl4  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
+xmnl4   refl4  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+
+* ---------------------------------------------------------------------------
+* Stage 2 units
+* ---------------------------------------------------------------------------
+* Eight identical units, Nx=4 at 0.8 mA (200 uA per emitter, table 190-222 uA
+* row, fT 147-161 GHz). The 80 ohm emitter resistor sets most of the
+* transconductance, so the gain steps follow the unit count. Every base stays
+* AC-coupled to c1 and only its bias is switched.
+* unit 0, base unit
+xcc2_0  c1     base2_0 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_0  refs   base2_0 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_0   q2c    base2_0 emit2_0 vss npn13G2 Nx=4
+xre2_0  emit2_0 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 1, leg 1
+xcc2_1  c1     base2_1 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_1  refl1  base2_1 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_1   q2c    base2_1 emit2_1 vss npn13G2 Nx=4
+xre2_1  emit2_1 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 2, leg 2
+xcc2_2  c1     base2_2 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_2  refl2  base2_2 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_2   q2c    base2_2 emit2_2 vss npn13G2 Nx=4
+xre2_2  emit2_2 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 3, leg 2
+xcc2_3  c1     base2_3 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_3  refl2  base2_3 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_3   q2c    base2_3 emit2_3 vss npn13G2 Nx=4
+xre2_3  emit2_3 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 4, leg 4
+xcc2_4  c1     base2_4 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_4  refl4  base2_4 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_4   q2c    base2_4 emit2_4 vss npn13G2 Nx=4
+xre2_4  emit2_4 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 5, leg 4
+xcc2_5  c1     base2_5 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_5  refl4  base2_5 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_5   q2c    base2_5 emit2_5 vss npn13G2 Nx=4
+xre2_5  emit2_5 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 6, leg 4
+xcc2_6  c1     base2_6 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_6  refl4  base2_6 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_6   q2c    base2_6 emit2_6 vss npn13G2 Nx=4
+xre2_6  emit2_6 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+* unit 7, leg 4
+xcc2_7  c1     base2_7 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xrf2_7  refl4  base2_7 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
+xq2_7   q2c    base2_7 emit2_7 vss npn13G2 Nx=4
+xre2_7  emit2_7 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
+
+* ---------------------------------------------------------------------------
+* Stage 2 cascode and output
+* ---------------------------------------------------------------------------
+* 4 x Nx=10 at 100 uA per emitter in mode 4 (table 99 uA row)
+xqc2_0  c2     cb2    q2c    vss    npn13G2 Nx=10
+xqc2_1  c2     cb2    q2c    vss    npn13G2 Nx=10
+xqc2_2  c2     cb2    q2c    vss    npn13G2 Nx=10
+xqc2_3  c2     cb2    q2c    vss    npn13G2 Nx=10
+xrs2    vcc    cb2    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
+xcb2    cb2    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
+xcwc2   c2     vss    cparasitic c=20f
+xcout   c2     out    cap_cmim w=36.51u l=36.51u      $ 2 pF DC block
+
+* ---------------------------------------------------------------------------
+* Supply bypass
+* ---------------------------------------------------------------------------
+xcdec   vcc    vss    cap_cmim w=51.64u l=51.64u      $ 4 pF
+
+.ends lna_core
