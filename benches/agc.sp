@@ -12,16 +12,21 @@ Sniffhold agc bench
 * sniffhold.agc reads these t_ and p_ values for its checkpoints.
 .param t_clock   = 25n
 .param t_reset   = 110n
-.param t_ramp0   = 0.6u
-.param t_ramp1   = 2.1u
+.param t_ramp0   = 0.45u
+.param t_ramp1   = 0.50u
+.param t_ramp2   = 0.95u
+.param t_ramp3   = 1.00u
 .param p_ramp0   = -45
-.param p_ramp1   = -8
-.param t_strong1 = 2.4u
-.param t_pd0     = 2.7u
-.param t_pd1     = 3.0u
-.param t_gap1    = 3.3u
-.param t_quiet   = 3.6u
-.param t_stop    = 9.4u
+.param p_ramp1   = -32
+.param p_ramp2   = -14
+.param p_ramp3   = -8
+.param t_strong1 = 1.05u
+.param t_pd0     = 1.3u
+.param t_pd1     = 1.6u
+.param t_gap1    = 1.95u
+.param p_return  = -12
+.param t_quiet   = 2.05u
+.param t_stop    = 7.85u
 .param t_edge    = 2n
 .param f_rf      = 5.2g
 
@@ -48,12 +53,14 @@ rpd    pds    pd     100
 * ---------------------------------------------------------------------------
 * RF source and load
 * ---------------------------------------------------------------------------
-* The envelope ramps linearly in dBm; 0.6325 V is the EMF whose available
-* power into 50 ohm is 0 dBm.
+* The ramp is linear in dBm and slowest (40 dB/us) from -32 to -14 dBm, where
+* the thresholds lie. 0.6325 V is the EMF whose available power into 50 ohm
+* is 0 dBm.
+vlevel level  0  pwl(0 {p_ramp0} {t_ramp0} {p_ramp0} {t_ramp1} {p_ramp1} {t_ramp2} {p_ramp2}
++                    {t_ramp3} {p_ramp3} {t_gap1} {p_ramp3} {t_gap1+t_edge} {p_return})
 vgate  gate   0  pwl(0 0 {t_ramp0} 0 {t_ramp0+t_edge} 1 {t_strong1} 1 {t_strong1+t_edge} 0
 +                    {t_gap1} 0 {t_gap1+t_edge} 1 {t_quiet} 1 {t_quiet+t_edge} 0)
-brf    emf    0  v = v(gate) * 0.6325 * pow(10, min({p_ramp1}, {p_ramp0} + ({p_ramp1}-{p_ramp0})
-+                    * (time-{t_ramp0}) / ({t_ramp1}-{t_ramp0})) / 20) * sin(6.283185307 * {f_rf} * time)
+brf    emf    0  v = v(gate) * 0.6325 * pow(10, v(level) / 20) * sin(6.283185307 * {f_rf} * time)
 rsrc   emf    rfin   50
 rload  rfout  0      50
 
@@ -64,11 +71,15 @@ xdut   rfin rfout vcc vdd 0 ibias vref clk rst_n pd mode0 mode1  sniffhold_cosim
 xnext0 next0 mode0 vdd 0  sg13g2_buf_1
 xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 
-.tran 10p {t_stop} 0 1n
+* The kit-cell boundary adds a timepoint burst at every clock edge, so this
+* long run takes ngspice's default reltol of 1e-3 in place of 1e-4.
+.option reltol=1e-3
 
 .control
 set num_threads=1
-run
+* batch mode would run a dot analysis a second time, so the transient is here
+* and its stop time must equal t_stop
+tran 10p 7.85u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata agc.dat v(mode0) v(mode1)

@@ -46,6 +46,5 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 
 .control
 set num_threads=1
-run
 .endc
 .end

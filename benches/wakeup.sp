@@ -17,7 +17,7 @@ Sniffhold wakeup bench
 .param t_down_m4 = 0.5u
 .param t_up_m4   = 0.9u
 .param t_burst0  = 1.6u
-.param t_burst1  = 1.75u
+.param t_burst1  = 1.70u
 .param t_down_m1 = 2.05u
 .param t_up_m1   = 2.45u
 .param t_down_m2 = 4.8u
@@ -25,7 +25,7 @@ Sniffhold wakeup bench
 .param t_down_m3 = 7.5u
 .param t_up_m3   = 7.9u
 .param t_stop    = 8.5u
-.param p_burst   = -8
+.param p_burst   = -12
 .param f_rf      = 5.2g
 
 * ---------------------------------------------------------------------------
@@ -66,11 +66,15 @@ xdut   rfin rfout vcc vdd 0 ibias vref clk rst_n pd mode0 mode1  sniffhold_cosim
 xnext0 next0 mode0 vdd 0  sg13g2_buf_1
 xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 
-.tran 10p {t_stop} 0 1n
+* The kit-cell boundary adds a timepoint burst at every clock edge, so this
+* long run takes ngspice's default reltol of 1e-3 in place of 1e-4.
+.option reltol=1e-3
 
 .control
 set num_threads=1
-run
+* batch mode would run a dot analysis a second time, so the transient is here
+* and its stop time must equal t_stop
+tran 10p 8.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat v(mode0) v(mode1) v(vcc) v(xdut.xana.c1) v(xdut.xana.c2)

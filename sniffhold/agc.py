@@ -11,7 +11,9 @@ from .waves import MeasurementError, deck_parameters, logic_levels, read_table, 
 
 DECK = Path("benches/agc.sp")
 TABLE = "agc.dat"
-NEEDED = ("t_clock", "t_ramp0", "t_ramp1", "p_ramp0", "p_ramp1", "t_strong1", "t_pd0", "t_pd1", "t_gap1", "t_quiet", "t_stop")
+KNOTS = 4
+NEEDED = ("t_clock", "t_strong1", "t_pd0", "t_pd1", "t_gap1", "t_quiet", "t_stop",
+          *(f"{kind}_ramp{index}" for index in range(KNOTS) for kind in "tp"))
 HOLD_CYCLES = 64
 MIN_STAY_CYCLES = 2
 QUIET_SETTLE = 0.4e-6
@@ -44,9 +46,10 @@ def stays(times, modes, start, stop):
 
 
 def ramp_level(schedule, when):
-    """Available input power of the rising ramp at a time, in dBm."""
-    share = (when - schedule["t_ramp0"]) / (schedule["t_ramp1"] - schedule["t_ramp0"])
-    return schedule["p_ramp0"] + min(max(share, 0.0), 1.0) * (schedule["p_ramp1"] - schedule["p_ramp0"])
+    """Available input power of the rising ramp at a time, in dBm, between its knots."""
+    times = [schedule[f"t_ramp{index}"] for index in range(KNOTS)]
+    levels = [schedule[f"p_ramp{index}"] for index in range(KNOTS)]
+    return float(numpy.interp(when, times, levels))
 
 
 def checkpoints(times, modes, schedule):

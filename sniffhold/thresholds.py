@@ -14,7 +14,7 @@ from .waves import MeasurementError, read_table, run_folder, setting
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
-RAMP = {"p_start": -36.0, "p_stop": -12.0, "t_start": 100e-9, "t_stop": 1100e-9}
+RAMP = {"p_start": -32.0, "p_stop": -14.0, "t_start": 100e-9, "t_stop": 450e-9}
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
 MINUTES = 12
@@ -52,6 +52,10 @@ xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 
 xnext0 next0 flash0 vdd 0  sg13g2_buf_1
 xnext1 next1 flash1 vdd 0  sg13g2_buf_1
 xnext2 next2 flash2 vdd 0  sg13g2_buf_1
+
+* the RF ramp is costly, so the transient takes ngspice's default reltol; both
+* runs of a sample share its numerical error
+.option reltol=1e-3
 
 .control
 set num_threads=1

@@ -26,10 +26,10 @@ def modes_to_pins(time, changes, vdd=1.2):
 
 
 def good_changes(schedule):
-    ramp0, ramp1 = schedule["t_ramp0"], schedule["t_ramp1"]
-    span = ramp1 - ramp0
+    slow0, slow1 = schedule["t_ramp1"], schedule["t_ramp2"]
+    span = slow1 - slow0
     climb = schedule["t_quiet"] + 0.3e-6
-    return [(0.0, 4), (ramp0 + 0.3 * span, 3), (ramp0 + 0.5 * span, 2), (ramp0 + 0.7 * span, 1),
+    return [(0.0, 4), (slow0 + 0.3 * span, 3), (slow0 + 0.5 * span, 2), (slow0 + 0.7 * span, 1),
             (climb + HOLD, 2), (climb + 2 * HOLD, 3), (climb + 3 * HOLD, 4)]
 
 
@@ -50,9 +50,9 @@ def test_deck_sets_every_time(schedule):
 def test_good_sequence_has_no_error(schedule):
     errors, levels = errors_for(schedule, good_changes(schedule))
     assert errors == 0
-    span = schedule["p_ramp1"] - schedule["p_ramp0"]
-    assert levels["step3_dbm"] == pytest.approx(schedule["p_ramp0"] + 0.3 * span, abs=0.01)
-    assert levels["step1_dbm"] == pytest.approx(schedule["p_ramp0"] + 0.7 * span, abs=0.01)
+    span = schedule["p_ramp2"] - schedule["p_ramp1"]
+    assert levels["step3_dbm"] == pytest.approx(schedule["p_ramp1"] + 0.3 * span, abs=0.01)
+    assert levels["step1_dbm"] == pytest.approx(schedule["p_ramp1"] + 0.7 * span, abs=0.01)
 
 
 def test_swapped_taps_are_caught(schedule):

@@ -1,0 +1,61 @@
+* ---------------------------------------------------------------------------
+* sniffhold_analog.spice  analog blocks, coils and digital boundary
+* ---------------------------------------------------------------------------
+
+.subckt sniffhold_analog rfin rfout vcc vdd vss ibias vref pd
++ leg_en0 leg_en1 leg_en2 flash0 flash1 flash2
+
+* ---------------------------------------------------------------------------
+* RF path
+* ---------------------------------------------------------------------------
+* Lc1 sits below resonance with the c1 load, which sets the gain to c1
+* without a load resistor.
+xlb     rfin   b1     vss    coil l=2.01n  cp=20f
+xle     e1     vss    vss    coil l=0.335n cp=10f
+xlc1    c1     vcc    vss    coil l=1.35n  cp=20f
+xlc2    c2     vcc    vss    coil l=3.0n   cp=20f
+xlout   out    rfout  vss    coil l=0.5n   cp=15f
+xcore   b1 e1 c1 c2 out vcc vss pd_analog ibs1 ibs2 ibl1 ibl2 ibl4  lna_core
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+xbias   ibias pd_analog leg_en0 leg_en1 leg_en2 ibs1 ibs2 ibl1 ibl2 ibl4
++       idet icmp1 icmp2 icmp3 vdd vss                       bias_mirror
+
+* ---------------------------------------------------------------------------
+* Detector, ladder and flash
+* ---------------------------------------------------------------------------
+xdet    c1 idet pd_analog vdet vrep vdd vss                  peak_detector
+xladder vref pd_analog ladder_low tap1 tap2 tap3 vdd vss     ref_ladder
+xcmp1   vdet vrep tap1 ladder_low icmp1 pd_analog flash0 vdd vss  comparator
+xcmp2   vdet vrep tap2 ladder_low icmp2 pd_analog flash1 vdd vss  comparator
+xcmp3   vdet vrep tap3 ladder_low icmp3 pd_analog flash2 vdd vss  comparator
+
+* ---------------------------------------------------------------------------
+* Digital boundary
+* ---------------------------------------------------------------------------
+xpdbuf  pd_analog pd vdd vss                                 sg13g2_buf_2
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+xwib1   ibs1      vss  cparasitic c=20f
+xwib2   ibs2      vss  cparasitic c=20f
+xwil1   ibl1      vss  cparasitic c=20f
+xwil2   ibl2      vss  cparasitic c=20f
+xwil4   ibl4      vss  cparasitic c=20f
+xwdet   vdet      vss  cparasitic c=15f
+xwrep   vrep      vss  cparasitic c=15f
+xwtap1  tap1      vss  cparasitic c=10f
+xwtap2  tap2      vss  cparasitic c=10f
+xwtap3  tap3      vss  cparasitic c=10f
+xwlow   ladder_low vss cparasitic c=10f
+xwleg0  leg_en0   vss  cparasitic c=15f
+xwleg1  leg_en1   vss  cparasitic c=15f
+xwleg2  leg_en2   vss  cparasitic c=15f
+xwfl0   flash0    vss  cparasitic c=10f
+xwfl1   flash1    vss  cparasitic c=10f
+xwfl2   flash2    vss  cparasitic c=10f
+xwpd    pd_analog vss  cparasitic c=40f
+.ends sniffhold_analog
