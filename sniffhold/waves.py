@@ -13,7 +13,7 @@ class MeasurementError(Exception):
     """A bench output that is missing, garbled or does not hold what a figure needs."""
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
     if not path.is_file():
@@ -31,11 +31,11 @@ def read_table(path, names):
     if not numpy.all(numpy.isfinite(rows)):
         raise MeasurementError(f"{path} holds values that are not finite")
     columns = {}
-    for name in ("time", *names):
+    for name in (scale, *names):
         if name.lower() not in header:
             raise MeasurementError(f"{path} has no column {name} (only {', '.join(header)})")
         columns[name] = rows[:, header.index(name.lower())]
-    if numpy.any(numpy.diff(columns["time"]) <= 0):
+    if scale == "time" and numpy.any(numpy.diff(columns["time"]) <= 0):
         raise MeasurementError(f"{path} has a time axis that does not rise")
     return columns
 

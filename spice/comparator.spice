@@ -38,7 +38,7 @@ XPB4   n2     tap    tb     tb     sg13_lv_pmos w=3u   l=6u    ng=1
 * ---------------------------------------------------------------------------
 * Hysteretic load
 * ---------------------------------------------------------------------------
-* cross-coupled to diode ratio of 0.5 gives about 11 mV of hysteresis
+* cross-coupled to diode ratio of 0.5 gives about 6 mV of hysteresis
 XNL1   n1     n1     vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNL2   n2     n2     vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNX1   n1     n2     vss    vss    sg13_lv_nmos w=2u   l=8u    ng=1

@@ -60,12 +60,10 @@ XCB     bias   vss    cap_cmim w=10u l=10u
 * Detector
 * ---------------------------------------------------------------------------
 * 216 fF against about 35 fF on node a loads c1 with 30 fF.
-* The kit's rfmode=1 NMOS stalled the transient (timestep too small at bias and
-* det) once c1 swung near 1 V, so the clamp and followers use the plain model.
 XCC     c1     a      cap_cmim w=12u l=12u
-XMD     bias   bias   a      vss    sg13_lv_nmos w=8u   l=1u    ng=1
+XMD     bias   bias   a      vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
 XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XMF     x      a      det    vss    sg13_lv_nmos w=8u   l=1u    ng=1
+XMF     x      a      det    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
 * PMOS charger, three times the follower current onto the hold node
 XPX     x      x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPC1    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
@@ -81,18 +79,18 @@ XCWD    det    vss    cparasitic c=5f
 * ---------------------------------------------------------------------------
 * Replica
 * ---------------------------------------------------------------------------
-XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1
+XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
 XNAR1   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNAR2   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNAR3   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNAR4   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1
+XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
 XPXR1   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPXR2   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPXR3   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1

@@ -1,0 +1,122 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met while building Sniffhold
+.. ---------------------------------------------------------------------------
+
+======================
+Sniffhold design notes
+======================
+
+Each note below is a failure that was met while the first-cut macro was built,
+with its cause and the fix that was taken. The runs named are schematic runs at
+the corner given.
+
+1 RF path
+=========
+
+1.1 Cascode oscillation
+-----------------------
+
+With only a series stopper at each cascode base, Rollett K fell to -1.08 near
+7 GHz in the sparam bench at typical, with S11 and S22 above unity. A resistive
+base impedance gives a common-base stage a negative input resistance. A 2 pF
+cap_cmim from each cascode base to ground was added behind the 50 ohm stopper,
+and K became 3.9 or more from 0.5 to 15 GHz in every mode.
+
+1.2 Stage-1 base time constant
+------------------------------
+
+The first Q1 feed resistor of 3.5 kohm with the 4 pF DC block gave a base time
+constant of about 19 ns at slow_cold, against 12 ns allowed for wake-up. The
+feed was cut to 1.8 kohm (about 10 ns), which costs about 0.1 dB of noise
+figure.
+
+1.3 Cex against NFmin
+---------------------
+
+Cex lowers the effective fT of the input array, so NFmin rises quickly with
+it: 1.38 dB at 100 fF and 2.21 dB at 600 fF, with Lb and Le retuned for match
+each time. Cex was kept at 200 fF, where the noise figure lies within 0.05 dB
+of NFmin with the input matched.
+
+1.4 Reference current over budget
+---------------------------------
+
+At the array's current density of least NFmin, a reference of 32 separate Nx=1
+devices needs 2 mA. It runs at half that density instead (1 mA from a 20:1
+mirror), with a 24 ohm emitter resistor that lifts its base by Vt ln 2. All
+references then draw about 1.3 mA from VCC against the 0.4 mA planned, and the
+power bench gave 14.3 mW at typical against the 16 mW limit. The price is a
+stage-1 current that follows temperature by about +12% at slow_cold and -9% at
+fast_hot.
+
+1.5 Off legs without a DC path
+------------------------------
+
+With ideal zero-current sinks on the leg pins, the slow_cold operating point
+failed in the noise bench, because the gate of an off leg's PMOS mirror floated.
+The bias mirror's off NMOS sinks leave a leakage path, which removes the
+floating node in the macro.
+
+2 Detector and flash
+====================
+
+2.1 RF-mode NMOS in the detector
+--------------------------------
+
+With the kit's rfmode=1 NMOS for the clamp diode and the followers, the
+transient stopped with 'timestep too small' at the clamp bias and at the
+detector output once c1 swung near 1 V (a -10 dBm input at typical with
+reltol=1e-3). With the plain model the same run completed. The clamp and
+followers use the plain model.
+
+3 Benches
+=========
+
+3.1 Transient run twice
+-----------------------
+
+A deck with a dot .tran line and `run` in its .control section ran the
+transient twice in batch mode, and the second run's param measures failed. The
+power and current benches keep the dot line and no `run`, and the agc and
+wakeup benches give the transient in .control only.
+
+3.2 Run time of the long benches
+--------------------------------
+
+The whole macro costs about 1.4 ms of device evaluation for every Newton
+iteration, and at a strong input the RF is resolved with 45 or more time points
+a cycle. The agc bench with a 1.5 us RF ramp did not finish in 20 minutes at
+reltol=1e-4. The ramp is now slow only from -32 to -14 dBm, where the
+thresholds lie, the strong holds are 50 to 100 ns, and the agc and wakeup
+benches take ngspice's default reltol of 1e-3. The kit-cell controller costs
+about 0.2 s of CPU for each simulated ns, so the long benches run the
+controller's gate netlist in Icarus, and only the power and power-down
+benches use its kit-cell transistors.
+
+3.3 wrs2p without Rbase
+-----------------------
+
+ngspice's wrs2p wrote no Touchstone file after a .sp analysis, because it takes
+the reference resistance from a vector Rbase that .sp does not make. The sparam
+bench sets Rbase to 50 before each write.
+
+4 Controller
+============
+
+4.1 Hold race through the clock gate
+------------------------------------
+
+With rising-edge synchronisers for PD and reset, the gated flip-flops could
+sample the synchronised signals on the same edge that changes them. The PD and
+reset synchronisers capture on the falling edge instead, so the gated
+flip-flops see them half a cycle later. The rising-edge version was not built
+to show the race.
+
+4.2 Icarus limits
+-----------------
+
+Icarus 13 returns true for $isunknown on a concatenation even when every bit is
+known, does not support constant bit selects in always_comb, and does not
+format a queue with %p. The testbench monitors each output on its own, the
+demand decoder is a casez on the whole vector, and the queue is printed with a
+loop.
