@@ -22,11 +22,91 @@ given in the last column of each table.
 
 The findings of the first review are listed in the following table.
 
-STATUS_TABLE_1
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 15 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State after the first cut
+   * - R1
+     - critical
+     - With 4 mA in Q1 an undegenerated stage 2 gives about 18.5 dB from c1 to RFOUT, which leaves 3.5 dB from RFIN to c1. The c1 load and stage 2 then add about 1 to F, and c1 carries only 12 mV at T1.
+     - RFIN to c1 is set at 15 to 18 dB, and stage 2 is eight identical units, each an npn13G2 with its own rppd emitter resistor.
+     - sparam and noise at every corner
+     - Built. RFIN to c1 is 17.7 dB at typical. S21 in mode 4 is 23.5 dB and NF 1.70 dB at typical (schematic).
+   * - R2
+     - critical
+     - Settling to 5% of an HBT current needs about 7 time constants (1 mV at a base at -40 C), so a 40 ns node alone takes 260 to 330 ns.
+     - Each node is budgeted by the error that moves its current 5%, with 8 ns for the mirror and references and 12 ns for each RF base feed.
+     - wakeup at every corner, from every stored mode
+     - Stored modes 1 to 3 settle in 68 to 70 ns at typical. Stored mode 4 fails, because the detector's recovery from PD sets comparator 1 after the blanking (see C2). Open.
+   * - R3
+     - critical
+     - HBT area mismatch is drawn per instance at 10%, so a stage-1 current set by one reference against an 8-instance array spreads 10.6%.
+     - The stage-1 reference and input array are each 32 separate instances.
+     - thresholds, 30 seeds at slow_cold, with the stage-1 gain spread printed
+     - Built as specified. The 30-seed result is in the sign-off run of CI.
+   * - R4
+     - major
+     - A threshold sigma of 0.35 dB fails one of the three rows over 30 seeds with a probability of up to 32%.
+     - 0.27 dB in all per threshold, with the combined detector, ladder and comparator offset below 2% of the detector swing at T1.
+     - threshold1_mismatch to threshold3_mismatch
+     - Bench built. The sign-off run of CI gives the 30-seed figures.
+   * - R5
+     - major
+     - The agc sequence drove no signal and a -10 dBm burst only, so swapped ladder taps passed every bench.
+     - agc applies a slow rising ramp from -45 to -8 dBm that must pass modes 3, 2 and 1 in order, each for two cycles or more.
+     - function and function_typical, and a planted fault that swaps two taps
+     - Ramp built, slow (40 dB/us) from -32 to -14 dBm. The planted fault is not built yet.
+   * - R6
+     - major
+     - At -32 dBm the detector saw a few mV and its output moved by about 1 mV.
+     - Thresholds at about -26, -22 and -18 dBm, with at least 90 mV at c1 and 70 mV of detector swing at T1.
+     - thresholds rows, with the c1 amplitude and detector swing at T1 printed
+     - Thresholds at -26.3, -22.8 and -18.1 dBm in one slow_cold sample (rising ramp).
+   * - R7
+     - minor
+     - The ungated PD synchroniser and CLK input draw 2.8 to 4.5 uA by the Liberty, against 2 uA planned.
+     - The power-down budget gives them 4.5 uA, 8.5 uA in all against 10 uA.
+     - powerdown_current at fast_hot
+     - 10.6 uA at fast_hot (2.9 uA from VCC, 7.7 uA from VDD), above the stretch limit. Open.
+
 
 3 Second review
 ===============
 
 The cases of the second review are listed in the following table.
 
-STATUS_TABLE_2
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 15 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State after the first cut
+   * - C1
+     - major
+     - The taps are fixed fractions of VREF, while the detector output is an absolute voltage whose PMOS charger Vgs drifts by about 100 mV over temperature, more than the 70 mV that T1 must resolve.
+     - A replica detector without RF, biased like the main one, inside peak_detector. Each comparator has two input pairs and compares the detector output less the replica output with its tap.
+     - thresholds and agc at every corner
+     - Fixed in the circuit. The no-signal difference is 0.0 mV at typical (transient from PD release, schematic).
+   * - C2
+     - major
+     - The wakeup bench stored only modes 1 and 2, so the larger legs never started in a measured wake-up and mode 4 was never tried.
+     - The bench stores modes 4, 1, 2 and 3 in turn and reports the worst as settle_ns.
+     - wakeup at every corner
+     - Fixed in the bench, which found a fault that the old bench could not: a macro stored in mode 4 falls to mode 3 after PD release. Open in the detector.
+   * - C3
+     - major
+     - Rule 4 read literally restarts the hold count on every change between two higher demands, so a flash alternating between 000 and 001 from mode 1 never climbs.
+     - The count advances on every cycle whose demand lies above the present mode, whatever its value, and restarts otherwise.
+     - the controller's directed test (alternating case from mode 1)
+     - Fixed in the RTL and covered by the directed test on the RTL and the gate netlist. The self-checking logic bench is not built yet.
+

@@ -14,7 +14,7 @@ from .waves import MeasurementError, read_table, run_folder, setting
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
-RAMP = {"p_start": -29.0, "p_stop": -15.0, "t_start": 100e-9, "t_stop": 330e-9}
+RAMP = {"p_start": -29.0, "p_stop": -15.0, "t_on": 60e-9, "t_start": 100e-9, "t_stop": 330e-9}
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
 MINUTES = 12
@@ -41,8 +41,8 @@ xleg0  leg_en0 0    vdd 0  sg13g2_buf_1
 xleg1  leg_en1 0    vdd 0  sg13g2_buf_1
 xleg2  leg_en2 vdd  vdd 0  sg13g2_buf_1
 
-* rising ramp, linear in dBm
-brf    emf    0  v = {emf0} * pow(10, min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, time-{t_start})
+* no signal, the ramp's first level, then the ramp, linear in dBm
+brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, time-{t_start})
 +                    / ({t_stop}-{t_start})) / 20) * sin(6.283185307 * {f_rf} * time)
 vacin  emf    emfac  dc 0 ac 1
 rsrc   emfac  rfin   50
@@ -128,7 +128,8 @@ def simulate(folder, label, header, netlist, root):
     first = trips[0]
     swing = envelope(columns["time"], columns["v(xdut.c1)"], first)
     detector = columns["v(xdut.vdet)"] - columns["v(xdut.vrep)"]
-    change = float(numpy.interp(first, columns["time"], detector) - detector[columns["time"] <= RAMP["t_start"]].mean())
+    quiet = (columns["time"] > 20e-9) & (columns["time"] < RAMP["t_on"] - 5e-9)
+    change = float(numpy.interp(first, columns["time"], detector) - detector[quiet].mean())
     return [float(ramp_level(when)) for when in trips], float(gain[1]), swing, change
 
 
