@@ -69,6 +69,66 @@ detector output once c1 swung near 1 V (a -10 dBm input at typical with
 reltol=1e-3). With the plain model the same run completed. The clamp and
 followers use the plain model.
 
+2.2 Replica offset from wide devices
+-----------------------------------
+
+The first replica used wide single-finger PMOS (32 um and 96 um) where the
+main detector used 8 um units, and det - rep read 34 mV with no signal. The
+replica now repeats the unit instances of the main detector at four times the
+count, and det - rep is below 0.1 mV at all three corners.
+
+2.3 Tail headroom at slow_cold
+------------------------------
+
+With the replica output at 0.15 V, the comparator's PMOS tails ran out of
+headroom at 1.08 V and T3 was missed at slow_cold. The clamp-bias stack now
+sets the no-signal level near 0.1 V at slow_cold.
+
+2.4 Comparator that never released
+----------------------------------
+
+A cross-coupled to diode load ratio of 1.5 latched the comparator for good. The
+ratio is 0.5, which leaves about 6 mV of hysteresis (under 0.5 dB at the input,
+against about 1 dB planned).
+
+2.5 Slow detector
+-----------------
+
+Attack took 89 ns and release 328 ns, because three large comparator gates
+(about 0.4 pF each) loaded the hold node and the 16 um loads were slow. The
+comparator inputs are 3u/6u, the loads 8 um long and the discharge 2 uA. A
+step to 168 mV at c1 then reaches 90% in 30 ns, and flash0 falls 262 ns after
+a 730 mV input stops.
+
+2.6 Power-down leakage of the chargers
+--------------------------------------
+
+The clamped followers leak about 0.14 uA each at fast_hot, and the chargers
+mirrored that four times over, 3 uA in all. The charger gates are pulled to
+VDD in PD. A switched charger supply was tried first and removed, because it
+left the charger gates low at release and det jumped to 1.2 V.
+
+2.7 Detector overshoot after PD release
+---------------------------------------
+
+After PD release the detector and its replica both charge towards 0.7 V before
+they settle, and det - rep rises by up to 240 mV for several hundred ns, since
+the replica discharges faster than the main detector. Comparator 1 is then
+still set when the 8-cycle blanking ends, so a macro stored in mode 4 takes
+mode 3 after wake-up (wakeup bench at typical). A faster sink bus (8 uA on
+small units) shortened the spike in a block run but did not remove it. This
+failure is open.
+
+2.8 Offset over budget
+----------------------
+
+Ten seeded block runs at slow_cold gave a combined offset at T1 of 3.8 to
+5.1 mV sigma (detector and replica 1.3 to 1.8 mV, comparator and ladder 2.7 to
+5 mV) against 1.4 mV budgeted. The comparator dominates, because its load and
+output-stage mismatch is divided by the low gain of input pairs that must stay
+linear up to the 0.3 V difference at T3. A preamplifier with rppd loads, or
+larger loads at a higher current, is the likely fix. This failure is open.
+
 3 Benches
 =========
 
@@ -120,3 +180,17 @@ known, does not support constant bit selects in always_comb, and does not
 format a queue with %p. The testbench monitors each output on its own, the
 demand decoder is a casez on the whole vector, and the queue is printed with a
 loop.
+
+5 Thresholds bench
+==================
+
+5.1 Ramp that started above T1
+------------------------------
+
+The first narrowed ramp of the thresholds bench started at -29 dBm, and in
+some slow_cold seeds comparator 1 was already set before the ramp rose, so the
+bench stopped with no figure. The ramp now starts at -34 dBm, after 60 ns with
+no signal that give the detector's no-signal level, and rises at 70 dB/us to
+-13 dBm. At that rate the trip levels lie about 2 dB above the static ones,
+because the detector and comparator lag the ramp. The deviations compare two
+runs of the same ramp, so the lag is common to both.

@@ -55,7 +55,7 @@ The findings of the first review are listed in the following table.
      - A threshold sigma of 0.35 dB fails one of the three rows over 30 seeds with a probability of up to 32%.
      - 0.27 dB in all per threshold, with the combined detector, ladder and comparator offset below 2% of the detector swing at T1.
      - threshold1_mismatch to threshold3_mismatch
-     - Bench built. The sign-off run of CI gives the 30-seed figures.
+     - Bench built. Block runs at slow_cold gave a combined offset of 3.8 to 5.1 mV sigma at T1 against 1.4 mV budgeted, so the rows are expected to miss. Open.
    * - R5
      - major
      - The agc sequence drove no signal and a -10 dBm burst only, so swapped ladder taps passed every bench.
@@ -67,7 +67,7 @@ The findings of the first review are listed in the following table.
      - At -32 dBm the detector saw a few mV and its output moved by about 1 mV.
      - Thresholds at about -26, -22 and -18 dBm, with at least 90 mV at c1 and 70 mV of detector swing at T1.
      - thresholds rows, with the c1 amplitude and detector swing at T1 printed
-     - Thresholds at -26.3, -22.8 and -18.1 dBm in one slow_cold sample (rising ramp).
+     - At typical, 105.5 mV at c1 moves det - rep by 75.7 mV (block run). The whole-chain ramp of the thresholds bench (70 dB/us) sets comparator 1 at -25.1 dBm at slow_cold without mismatch, when c1 carries 167 to 183 mV and det - rep has moved 147 to 164 mV (two seeds). These figures include the lag of the detector and comparator at that ramp rate.
    * - R7
      - minor
      - The ungated PD synchroniser and CLK input draw 2.8 to 4.5 uA by the Liberty, against 2 uA planned.
@@ -96,7 +96,7 @@ The cases of the second review are listed in the following table.
      - The taps are fixed fractions of VREF, while the detector output is an absolute voltage whose PMOS charger Vgs drifts by about 100 mV over temperature, more than the 70 mV that T1 must resolve.
      - A replica detector without RF, biased like the main one, inside peak_detector. Each comparator has two input pairs and compares the detector output less the replica output with its tap.
      - thresholds and agc at every corner
-     - Fixed in the circuit. The no-signal difference is 0.0 mV at typical (transient from PD release, schematic).
+     - Fixed in the circuit. With no signal, det lies at 0.110, 0.139 and 0.165 V at slow_cold, typical and fast_hot, while det - rep is 0.00, 0.00 and -0.05 mV (block runs, schematic).
    * - C2
      - major
      - The wakeup bench stored only modes 1 and 2, so the larger legs never started in a measured wake-up and mode 4 was never tried.

@@ -18,21 +18,21 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The table below gives the first-cut figures. Every figure is from a schematic run with estimated wire loads (the core is not drawn yet), made by `signoff sim signoff/sniffhold.toml BENCH --corner CORNER` on the committed sources, as named in the last column. The whole sign-off run of CI gives the figures at every corner in build/signoff/sniffhold/spec/table.md.
+The table below gives the first-cut figures. Every figure comes from a schematic run with estimated wire loads, since the core is not drawn yet. The RF, wake-up, agc, power and power-down figures are from the sign-off run of CI on this source (`signoff run signoff/sniffhold.toml`, which writes build/signoff/sniffhold/spec/table.md), at the corners named. The thresholds figure is from `signoff sim signoff/sniffhold.toml thresholds --samples 2`.
 
-| Figure | Limit | Value | Corner | Source |
+| Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| S21 at 5.2 GHz, modes 1 to 4 | mode 4 at least 16 dB | 9.7, 15.7, 19.2, 23.5 dB | typical | sparam bench, schematic |
-| Gain span, least step | at least 9 dB, 2 dB | 13.8 dB, 3.5 dB | typical | sparam bench, schematic |
-| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 5.4 | typical | sparam bench, schematic |
-| S11, 5.1 to 5.3 GHz, four modes | below -10 dB (stretch) | -29.8 dB | typical | sparam bench, schematic |
-| NF at maximum gain, 5.1 to 5.3 GHz | at most 4.5 dB | 1.70 dB | typical | noise bench, schematic |
-| Active power, mode 4 | at most 16 mW | 14.3 mW | typical | power bench, schematic |
-| Power-down current | below 10 uA (stretch) | 10.6 uA | fast_hot | pdcurrent bench, schematic |
-| Wake-up from stored modes 1, 2, 3 | at most 300 ns | 68, 69, 70 ns | typical | wakeup bench, schematic |
-| Wake-up from stored mode 4 | at most 300 ns | not met (mode 3 taken after wake) | typical | wakeup bench, schematic |
-| Gain-mode sequence | no error | AGC_TYPICAL | typical | agc bench, schematic |
-| Thresholds at slow_cold, one sample | | -26.3, -22.8, -18.1 dBm | slow_cold | thresholds bench, schematic |
+| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | 9.7, 15.7, 19.2, 23.5 | 11.0, 16.9, 20.3, 24.6 | 8.8, 14.9, 18.4, 22.7 |
+| Gain span, least step (dB) | at least 9, 2 | 13.8, 3.47 | 13.7, 3.45 | 13.9, 3.49 |
+| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 5.47 | 4.87 | 5.36 |
+| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -29.8 | -27.8 | -27.8 |
+| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.70 | 1.38 | 1.95 |
+| Wake-up from stored modes 1, 2, 3 (ns) | at most 300 | 69, 69, 69 | 78, 78, 78 | 62, 62, 63 |
+| Wake-up from stored mode 4 | at most 300 ns | not met, mode 3 is taken after wake-up | not met | not met |
+| Gain-mode sequence, checkpoints missed | 0 | AGC_T | AGC_S | AGC_F |
+| Active power, mode 4 (mW) | at most 16 | POWER_T | | |
+| Power-down current (uA) | below 10 (stretch) | | | PD_F |
+| Threshold deviation, worst of 2 seeds (dB) | at most 1 over 30 seeds | | 0.88, 0.40, 0.28 | |
 
 Rows that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
