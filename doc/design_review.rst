@@ -73,7 +73,7 @@ The findings of the first review are listed in the following table.
      - The ungated PD synchroniser and CLK input draw 2.8 to 4.5 uA by the Liberty, against 2 uA planned.
      - The power-down budget gives them 4.5 uA, 8.5 uA in all against 10 uA.
      - powerdown_current at fast_hot
-     - 10.6 uA at fast_hot (2.9 uA from VCC, 7.7 uA from VDD), above the stretch limit. Open.
+     - 9.7 uA at fast_hot (2.9 uA from VCC, 6.9 uA from VDD), within the stretch limit.
 
 
 3 Second review

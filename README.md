@@ -30,8 +30,8 @@ The table below gives the first-cut figures. Every figure comes from a schematic
 | Wake-up from stored modes 1, 2, 3 (ns) | at most 300 | 69, 69, 69 | 78, 78, 78 | 62, 62, 63 |
 | Wake-up from stored mode 4 | at most 300 ns | not met, mode 3 is taken after wake-up | not met | not met |
 | Gain-mode sequence, checkpoints missed | 0 | AGC_T | AGC_S | AGC_F |
-| Active power, mode 4 (mW) | at most 16 | POWER_T | | |
-| Power-down current (uA) | below 10 (stretch) | | | PD_F |
+| Active power, mode 4 (mW) | at most 16 | 14.3 | | |
+| Power-down current (uA) | below 10 (stretch) | | | 9.7 |
 | Threshold deviation, worst of 2 seeds (dB) | at most 1 over 30 seeds | | 0.88, 0.40, 0.28 | |
 
 Rows that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
