@@ -194,3 +194,15 @@ no signal that give the detector's no-signal level, and rises at 70 dB/us to
 -13 dBm. At that rate the trip levels lie about 2 dB above the static ones,
 because the detector and comparator lag the ramp. The deviations compare two
 runs of the same ramp, so the lag is common to both.
+
+6 Gain loop
+===========
+
+6.1 Strong input at fast_hot
+----------------------------
+
+At fast_hot the agc transient stopped with 'timestep too small' at a stage-2
+unit at 0.999 us, where the ramp reaches -8 dBm, so the gain-mode sequence has
+no figure at that corner. The same ramp ran at typical. At reltol 1e-3 the
+strong input drives the stage-2 units hard enough that ngspice cannot follow
+them. This failure is open.
