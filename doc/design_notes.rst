@@ -203,6 +203,18 @@ runs of the same ramp, so the lag is common to both.
 
 At fast_hot the agc transient stopped with 'timestep too small' at a stage-2
 unit at 0.999 us, where the ramp reaches -8 dBm, so the gain-mode sequence has
-no figure at that corner. The same ramp ran at typical. At reltol 1e-3 the
+no figure at that corner. The same ramp ran to its end at typical. At reltol 1e-3 the
 strong input drives the stage-2 units hard enough that ngspice cannot follow
 them. This failure is open.
+
+6.2 MODE code in passing
+------------------------
+
+At typical the first agc post-processor counted four missed checkpoints,
+although the mode sequence was right. MODE[1:0] leaves two flip-flops, so the
+change between mode 3 (10) and mode 2 (01) passes through 00 or 11 for a few
+tens of ps, which the decoder took as a mode of its own. The post-processor
+now drops states shorter than 2 ns, since a real mode lasts a clock cycle or
+more. Applied to the same waveform it gives no missed checkpoint, with the
+mode steps at ramp levels of -21.8, -18.8 and -14.8 dBm (the controller's
+latency of about three cycles included).

@@ -61,7 +61,7 @@ The findings of the first review are listed in the following table.
      - The agc sequence drove no signal and a -10 dBm burst only, so swapped ladder taps passed every bench.
      - agc applies a slow rising ramp from -45 to -8 dBm that must pass modes 3, 2 and 1 in order, each for two cycles or more.
      - function and function_typical, and a planted fault that swaps two taps
-     - Ramp built, slow (40 dB/us) from -32 to -14 dBm. The planted fault is not built yet.
+     - Ramp built, slow (40 dB/us) from -32 to -14 dBm. At typical the sequence misses no checkpoint, with modes 3, 2 and 1 taken at -21.8, -18.8 and -14.8 dBm of ramp level. At fast_hot the transient stops at the strong end of the ramp (open). The planted fault is not built yet.
    * - R6
      - major
      - At -32 dBm the detector saw a few mV and its output moved by about 1 mV.

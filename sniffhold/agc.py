@@ -17,14 +17,30 @@ NEEDED = ("t_clock", "t_strong1", "t_pd0", "t_pd1", "t_gap1", "t_quiet", "t_stop
 HOLD_CYCLES = 64
 MIN_STAY_CYCLES = 2
 QUIET_SETTLE = 0.4e-6
+GLITCH = 2e-9
 
 
-def mode_trace(time, mode0, mode1, vdd):
-    """(times of change, modes) of MODE[1:0]; MODE = 3 is mode 4."""
+def mode_trace(time, mode0, mode1, vdd, shortest=GLITCH):
+    """(times of change, modes) of MODE[1:0]; MODE = 3 is mode 4.
+
+    The two bits leave different flip-flops, so a change of both can pass
+    through a third code for a moment. States shorter than shortest are
+    dropped, since a real mode lasts a clock cycle or more.
+    """
     both = numpy.where(mode0 > vdd / 2, 1, 0) + numpy.where(mode1 > vdd / 2, 2, 0)
     changes = numpy.flatnonzero(both[1:] != both[:-1]) + 1
     starts = numpy.concatenate(([0], changes))
-    return time[starts], both[starts] + 1
+    times, modes = list(time[starts]), list(both[starts] + 1)
+    ends = times[1:] + [time[-1]]
+    kept_times, kept_modes = [], []
+    for begin, end, mode in zip(times, ends, modes):
+        if end - begin < shortest and kept_modes:
+            continue
+        if kept_modes and kept_modes[-1] == mode:
+            continue
+        kept_times.append(begin)
+        kept_modes.append(mode)
+    return numpy.array(kept_times), numpy.array(kept_modes)
 
 
 def mode_at(times, modes, when):

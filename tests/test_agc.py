@@ -108,3 +108,26 @@ def test_missing_or_garbled_table_fails(tmp_path):
     (tmp_path / agc.TABLE).write_text("time v(mode0) v(mode1)\n0 0 nonsense\n1e-9 0 0\n2e-9 0 0\n")
     code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
     assert code != 0 and not figures
+
+
+def test_code_passing_between_modes_is_not_a_mode(schedule):
+    """Mode 3 to 2 changes both bits; a 50 ps pass through either other code must not count."""
+    for passing in (1, 4):
+        changes = good_changes(schedule)
+        into_two = changes[2][0]
+        changes.insert(2, (into_two - 50e-12, passing))
+        climb_three = changes[6][0]
+        changes.insert(6, (climb_three - 50e-12, 5 - passing))
+        time = numpy.sort(numpy.concatenate([numpy.linspace(0, schedule["t_stop"], 200001),
+                                             [into_two - 30e-12, climb_three - 30e-12]]))
+        mode0, mode1 = modes_to_pins(time, changes)
+        times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
+        results, _ = agc.checkpoints(times, modes, schedule)
+        assert sum(not passed for _, passed in results) == 0
+
+
+def test_a_mode_held_for_a_cycle_is_kept(schedule):
+    changes = good_changes(schedule)
+    changes.insert(4, (changes[3][0] + 10e-9, 2))
+    changes.insert(5, (changes[3][0] + 10e-9 + CLOCK, 1))
+    assert errors_for(schedule, changes)[0] >= 1

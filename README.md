@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The table below gives the first-cut figures. Every figure comes from a schematic run with estimated wire loads, since the core is not drawn yet. The RF, wake-up, agc, power and power-down figures are from the sign-off run of CI on this source (`signoff run signoff/sniffhold.toml`, which writes build/signoff/sniffhold/spec/table.md), at the corners named. The thresholds figure is from `signoff sim signoff/sniffhold.toml thresholds --samples 2`.
+The table below gives the first-cut figures. Every figure comes from a schematic run with estimated wire loads, since the core is not drawn yet. The RF, wake-up, agc, power and power-down figures are from the sign-off run of CI on this source (`signoff run signoff/sniffhold.toml`, which writes build/signoff/sniffhold/spec/table.md), at the corners named. The thresholds figure is from `signoff sim signoff/sniffhold.toml thresholds --samples 2` with the ramp of 70 dB/us. The agc figure at typical is the committed agc post-processor applied to that sign-off run's waveform (the run's own post-processor counted four passes through a third MODE code as errors, see the design notes). The agc run at slow_cold was stopped before it ended.
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ The table below gives the first-cut figures. Every figure comes from a schematic
 | NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.70 | 1.38 | 1.95 |
 | Wake-up from stored modes 1, 2, 3 (ns) | at most 300 | 69, 69, 69 | 78, 78, 78 | 62, 62, 63 |
 | Wake-up from stored mode 4 | at most 300 ns | not met, mode 3 is taken after wake-up | not met | not met |
-| Gain-mode sequence, checkpoints missed | 0 | AGC_T | AGC_S | AGC_F |
+| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | not finished | no figure, the transient stopped at 0.999 us |
 | Active power, mode 4 (mW) | at most 16 | 14.3 | | |
 | Power-down current (uA) | below 10 (stretch) | | | 9.7 |
 | Threshold deviation, worst of 2 seeds (dB) | at most 1 over 30 seeds | | 0.88, 0.40, 0.28 | |
