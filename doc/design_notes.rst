@@ -151,7 +151,10 @@ thresholds lie, the strong holds are 50 to 100 ns, and the agc and wakeup
 benches take ngspice's default reltol of 1e-3. The kit-cell controller costs
 about 0.2 s of CPU for each simulated ns, so the long benches run the
 controller's gate netlist in Icarus, and only the power and power-down
-benches use its kit-cell transistors.
+benches use its kit-cell transistors. One agc run took about 35 minutes in
+the sign-off run of CI at typical, and the run at slow_cold had not ended
+after 35 minutes, so the agc bench is bounded at 45 minutes a run to keep the
+whole sign-off run inside CI's two hours. A run that takes longer fails.
 
 3.3 wrs2p without Rbase
 -----------------------
@@ -189,9 +192,10 @@ loop.
 
 The first narrowed ramp of the thresholds bench started at -29 dBm, and in
 some slow_cold seeds comparator 1 was already set before the ramp rose, so the
-bench stopped with no figure. The ramp now starts at -34 dBm, after 60 ns with
-no signal that give the detector's no-signal level, and rises at 70 dB/us to
--13 dBm. At that rate the trip levels lie about 2 dB above the static ones,
+bench stopped with no figure. The ramp now starts at -33 dBm, after 60 ns with
+no signal that give the detector's no-signal level, and rises at 100 dB/us to
+-14 dBm, which keeps 30 seeds with their mismatch-free runs inside CI's time.
+At that rate the trip levels lie a few dB above the static ones,
 because the detector and comparator lag the ramp. The deviations compare two
 runs of the same ramp, so the lag is common to both.
 
