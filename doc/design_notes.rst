@@ -194,7 +194,7 @@ The first narrowed ramp of the thresholds bench started at -29 dBm, and in
 some slow_cold seeds comparator 1 was already set before the ramp rose, so the
 bench stopped with no figure. The ramp now starts at -33 dBm, after 60 ns with
 no signal that give the detector's no-signal level, and rises at 100 dB/us to
--14 dBm, which keeps 30 seeds with their mismatch-free runs inside CI's time.
+-11 dBm, which keeps 30 seeds with their mismatch-free runs inside CI's time.
 At that rate the trip levels lie a few dB above the static ones,
 because the detector and comparator lag the ramp. The deviations compare two
 runs of the same ramp, so the lag is common to both.

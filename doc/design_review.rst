@@ -67,7 +67,7 @@ The findings of the first review are listed in the following table.
      - At -32 dBm the detector saw a few mV and its output moved by about 1 mV.
      - Thresholds at about -26, -22 and -18 dBm, with at least 90 mV at c1 and 70 mV of detector swing at T1.
      - thresholds rows, with the c1 amplitude and detector swing at T1 printed
-     - At typical, 105.5 mV at c1 moves det - rep by 75.7 mV (block run). The whole-chain ramp of the thresholds bench (70 dB/us) sets comparator 1 at -25.1 dBm at slow_cold without mismatch, when c1 carries 167 to 183 mV and det - rep has moved 147 to 164 mV (two seeds). These figures include the lag of the detector and comparator at that ramp rate.
+     - At typical, 105.5 mV at c1 moves det - rep by 75.7 mV (block run). The whole-chain ramp of the thresholds bench (100 dB/us) sets comparator 1 at -23.5 dBm at slow_cold without mismatch, when c1 carries 201 to 222 mV and det - rep has moved 178 to 202 mV (two seeds). These figures include the lag of the detector and comparator at that ramp rate.
    * - R7
      - minor
      - The ungated PD synchroniser and CLK input draw 2.8 to 4.5 uA by the Liberty, against 2 uA planned.

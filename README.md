@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The table below gives the first-cut figures. Every figure comes from a schematic run with estimated wire loads, since the core is not drawn yet. The RF, wake-up, agc, power and power-down figures are from the sign-off run of CI on this source (`signoff run signoff/sniffhold.toml`, which writes build/signoff/sniffhold/spec/table.md), at the corners named. The thresholds figure is from `signoff sim signoff/sniffhold.toml thresholds --samples 2` with the ramp of 70 dB/us. The agc figure at typical is the committed agc post-processor applied to that sign-off run's waveform (the run's own post-processor counted four passes through a third MODE code as errors, see the design notes). The agc run at slow_cold was stopped before it ended.
+The table below gives the first-cut figures. Every figure comes from a schematic run with estimated wire loads, since the core is not drawn yet. The RF, wake-up, agc, power and power-down figures are from a sign-off run of CI (`signoff run signoff/sniffhold.toml`, which writes build/signoff/sniffhold/spec/table.md) on commit d66318c, whose circuits and RF, wake-up, power and power-down benches are those committed here, at the corners named. The thresholds figure is from `signoff sim signoff/sniffhold.toml thresholds --samples 2` with the ramp of 100 dB/us. The agc figure at typical is the committed agc post-processor applied to that sign-off run's waveform (the run's own post-processor counted four passes through a third MODE code as errors, see the design notes). The agc run at slow_cold was stopped before it ended.
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The table below gives the first-cut figures. Every figure comes from a schematic
 | Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | not finished | no figure, the transient stopped at 0.999 us |
 | Active power, mode 4 (mW) | at most 16 | 14.3 | | |
 | Power-down current (uA) | below 10 (stretch) | | | 9.7 |
-| Threshold deviation, worst of 2 seeds (dB) | at most 1 over 30 seeds | | 0.88, 0.40, 0.28 | |
+| Threshold deviation, worst of 2 seeds (dB) | at most 1 over 30 seeds | | 0.93, 0.41, 0.29 | |
 
 Rows that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
