@@ -77,5 +77,29 @@ reset
 sp lin 1451 0.5e9 15e9
 let Rbase = 50
 wrs2p sparam_m4.s2p
+
+* headroom in mode 4, the emitter drop of every unit that is on counted
+op
+let vce_q1  = v(xdut.xcore.q1c) - v(xdut.e1)
+let vce_qc1 = v(xdut.c1) - v(xdut.xcore.q1c)
+let vce_qc2 = v(xdut.c2) - v(xdut.xcore.q2c)
+let units   = vector(5)
+let units[0] = v(xdut.xcore.q2c) - v(xdut.xcore.emit2_0)
+let units[1] = v(xdut.xcore.q2c) - v(xdut.xcore.emit2_4)
+let units[2] = v(xdut.xcore.q2c) - v(xdut.xcore.emit2_5)
+let units[3] = v(xdut.xcore.q2c) - v(xdut.xcore.emit2_6)
+let units[4] = v(xdut.xcore.q2c) - v(xdut.xcore.emit2_7)
+let vce_q2  = vecmin(units)
+let vce_min = vecmin(vce_q1) 
+if vce_q2 < vce_min
+  let vce_min = vce_q2
+end
+if vce_qc1 < vce_min
+  let vce_min = vce_qc1
+end
+if vce_qc2 < vce_min
+  let vce_min = vce_qc2
+end
+print vce_q1 vce_q2 vce_qc1 vce_qc2 vce_min
 .endc
 .end

@@ -79,15 +79,17 @@ def reduce(sweeps):
     figures["span_db"] = gains[-1] - gains[0]
     figures["step_min_db"] = min(high - low for low, high in zip(gains, gains[1:]))
 
-    k_least, s11_worst = np.inf, -np.inf
+    k_least, s11_worst, s22_worst = np.inf, -np.inf, -np.inf
     for mode in MODES:
         frequency, s = sweeps[mode]
         wide = _window(frequency, *STABILITY_HZ)
         k_least = min(k_least, rollett_k(s[wide]).min())
         band = _window(frequency, *BAND_HZ)
         s11_worst = max(s11_worst, (20 * np.log10(abs(s[band, 0, 0]))).max())
+        s22_worst = max(s22_worst, (20 * np.log10(abs(s[band, 1, 1]))).max())
     figures["k_min"] = k_least
     figures["s11_max_db"] = s11_worst
+    figures["s22_max_db"] = s22_worst
     return figures
 
 

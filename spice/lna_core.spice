@@ -2,7 +2,7 @@
 * lna_core.spice  two-stage cascode HBT amplifier core
 * ---------------------------------------------------------------------------
 
-.subckt lna_core b1 e1 c1 c2 out vcc vss pd ibs1 ibs2 ibl1 ibl2 ibl4
+.subckt lna_core b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4
 
 * ---------------------------------------------------------------------------
 * Stage 1 input, power-constrained simultaneous noise and input match
@@ -49,52 +49,6 @@ xq1_29  q1c    base1  e1     vss    npn13G2 Nx=2
 xq1_30  q1c    base1  e1     vss    npn13G2 Nx=2
 xq1_31  q1c    base1  e1     vss    npn13G2 Nx=2
 
-* ---------------------------------------------------------------------------
-* Stage 1 bias reference
-* ---------------------------------------------------------------------------
-* The reference runs at half the array's current density (31 uA per
-* emitter), so its emitter resistor lifts the base by Vt*ln2. Its base
-* resistor is four times the feed resistor, matching the base-current drop
-* of the array at the 4:1 current ratio.
-xmp1d   ibs1   ibs1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8    $ 50 uA in
-xmp1o   ref1   ibs1   vcc    vcc    sg13_hv_pmos w=800u l=0.45u ng=160  $ 1.0 mA out, 20:1
-xqr1_00 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_01 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_02 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_03 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_04 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_05 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_06 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_07 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_08 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_09 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_10 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_11 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_12 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_13 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_14 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_15 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_16 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_17 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_18 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_19 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_20 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_21 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_22 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_23 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_24 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_25 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_26 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_27 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_28 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_29 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_30 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_31 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xrbr1   ref1   rbase1 vss    rppd w=1u  l=27.42u b=0   $ 7.2 kohm, 4 x feed
-xrdeg1  remit1 vss    vss    rppd w=10u l=0.65u  b=0   $ 24 ohm, 24 mV at 1 mA
-xcref1  ref1   vss    cap_cmim w=25.82u l=25.82u      $ 1 pF
-xmn1    ref1   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
-
 * feed resistor 1.8 kohm keeps the base node (5 pF with the DC block) under
 * 12 ns at slow_cold
 xrf1    ref1   base1  vss    rppd w=1u  l=6.65u  b=0
@@ -110,46 +64,6 @@ xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8
 xrs1    vcc    cb1    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
 xcwc1   c1     vss    cparasitic c=20f
-
-* ---------------------------------------------------------------------------
-* Stage 2 leg references
-* ---------------------------------------------------------------------------
-* Each reference is one Nx=1 device at 80 uA. Its emitter resistor carries
-* the unit's emitter drop plus Vt*ln2.5 for the density ratio, and its base
-* resistor is ten times a unit's feed resistor. A leg whose pin carries no
-* current leaves its units off.
-* base unit, 20 uA in, 4:1
-xmpsd   ibs2   ibs2   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8
-xmpso   refs   ibs2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrs    refs   rbs    res    vss    npn13G2 Nx=1
-xrbrs   refs   rbs    vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
-xrrs    res    vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
-xcrs    refs   vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmns    refs   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
-* leg 1, 20 uA in, 4:1
-xmpl1d  ibl1   ibl1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8
-xmpl1o  refl1  ibl1   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrl1   refl1  rbl1   rel1   vss    npn13G2 Nx=1
-xrbrl1  refl1  rbl1   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
-xrrl1   rel1   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
-xcrl1   refl1  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmnl1   refl1  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
-* leg 2, 40 uA in, 2:1
-xmpl2d  ibl2   ibl2   vcc    vcc    sg13_hv_pmos w=80u  l=0.45u ng=16
-xmpl2o  refl2  ibl2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrl2   refl2  rbl2   rel2   vss    npn13G2 Nx=1
-xrbrl2  refl2  rbl2   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
-xrrl2   rel2   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
-xcrl2   refl2  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmnl2   refl2  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
-* leg 4, 80 uA in, 1:1
-xmpl4d  ibl4   ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xmpl4o  refl4  ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrl4   refl4  rbl4   rel4   vss    npn13G2 Nx=1
-xrbrl4  refl4  rbl4   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
-xrrl4   rel4   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
-xcrl4   refl4  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmnl4   refl4  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 
 * ---------------------------------------------------------------------------
 * Stage 2 units
@@ -210,7 +124,15 @@ xqc2_3  c2     cb2    q2c    vss    npn13G2 Nx=10
 xrs2    vcc    cb2    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb2    cb2    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
 xcwc2   c2     vss    cparasitic c=20f
-xcout   c2     out    cap_cmim w=36.51u l=36.51u      $ 2 pF DC block
+
+* ---------------------------------------------------------------------------
+* Output match
+* ---------------------------------------------------------------------------
+* The shunt takes the tank at c2 to about 100 ohm, so the L-section of Lc2
+* and the series cap needs a Q near 1 and c2 sees about 50 ohm. A lossless
+* match would show c2 the coil's own 650 ohm and stage 2 would clip.
+xrsh    c2     vcc    vss    rppd w=4u  l=1.40u  b=0   $ 108 ohm, no DC across it
+xcout   c2     out    cap_cmim w=19u l=19u            $ 0.54 pF series arm, DC block
 
 * ---------------------------------------------------------------------------
 * Supply bypass

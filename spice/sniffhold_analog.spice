@@ -13,9 +13,11 @@
 xlb     rfin   b1     vss    coil l=2.01n  cp=20f
 xle     e1     vss    vss    coil l=0.335n cp=10f
 xlc1    c1     vcc    vss    coil l=1.35n  cp=20f
-xlc2    c2     vcc    vss    coil l=3.0n   cp=20f
+xlc2    c2     vcc    vss    coil l=2.1n   cp=20f
 xlout   out    rfout  vss    coil l=0.5n   cp=15f
-xcore   b1 e1 c1 c2 out vcc vss pd_analog ibs1 ibs2 ibl1 ibl2 ibl4  lna_core
+xcore   b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4     lna_core
+xhbias  ibs1 ibs2 ibl1 ibl2 ibl4 ref1 refs refl1 refl2 refl4
++       pd_analog vcc vss                                    hbt_bias
 
 * ---------------------------------------------------------------------------
 * Bias

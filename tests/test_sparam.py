@@ -57,6 +57,28 @@ def test_matched_attenuator():
     assert figures["span_db"] == pytest.approx(0.0, abs=1e-9)
     assert figures["k_min"] == pytest.approx((1 - 2e-4 + 0.0099 ** 2) / 0.02, rel=1e-9)
     assert figures["s11_max_db"] == pytest.approx(-40.0, abs=1e-9)
+    assert figures["s22_max_db"] == pytest.approx(-40.0, abs=1e-9)
+
+
+def test_output_match_reads_s22_not_s11():
+    # input return loss 20 dB, output 6 dB
+    network = two_port(s11=0.1, s21=3.0, s12=1e-3, s22=0.5)
+    figures = sparam.reduce({mode: (FREQUENCY, network) for mode in sparam.MODES})
+    assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("worst_mode, edge_hz", [(1, 5.3e9), (4, 5.1e9)])
+def test_worst_output_match_over_modes_and_band(worst_mode, edge_hz):
+    sweeps = {}
+    for mode in sparam.MODES:
+        s22 = np.full(len(FREQUENCY), 0.1, complex)
+        s22[np.argmin(abs(FREQUENCY - 5.0e9))] = 0.9
+        if mode == worst_mode:
+            s22[np.argmin(abs(FREQUENCY - edge_hz))] = 0.3
+        sweeps[mode] = (FREQUENCY, two_port(s11=0.1, s21=3.0, s12=1e-3, s22=s22))
+    figures = sparam.reduce(sweeps)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-6)
 
 
 def test_gain_reads_s21_not_s12():
@@ -151,7 +173,7 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = figures_from(result.stdout)
     assert list(figures) == ["s21_m1_db", "s21_m2_db", "s21_m3_db", "s21_m4_db",
-                             "span_db", "step_min_db", "k_min", "s11_max_db"]
+                             "span_db", "step_min_db", "k_min", "s11_max_db", "s22_max_db"]
     assert figures["s21_m3_db"] == pytest.approx(17.5, abs=1e-3)
     assert figures["span_db"] == pytest.approx(14.0, abs=1e-3)
 
