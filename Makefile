@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sniffhold.toml
 
-.PHONY: all setup tables test agc signoff pending clean
+.PHONY: all setup tables test agc signoff crossings pending clean
 
 all: rtl
 
@@ -24,6 +24,9 @@ agc: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
 
 pending:
 	@cat signoff/pending

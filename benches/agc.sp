@@ -80,6 +80,7 @@ set num_threads=1
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop
 tran 10p 7.85u 0 1n
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata agc.dat v(mode0) v(mode1)
