@@ -9,6 +9,7 @@ CONFIG := signoff/sniffhold.toml
 all: rtl
 
 include synth/rtl.mk
+include layout/layout.mk
 
 setup:
 	bash scripts/setup.sh
