@@ -2,6 +2,8 @@ Sniffhold LNA core S21 in the maximum-gain mode
 * ---------------------------------------------------------------------------
 * core.sp  core S21 at 5.2 GHz with the schematic bias
 * ---------------------------------------------------------------------------
+.include ../spice/hbt_bias.spice
+.include ../spice/coil.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and mode-4 bias currents

@@ -8,10 +8,10 @@ LAYOUT_PNG := doc/plots/lna_core_layout.png
 
 .PHONY: layout layout-plot
 
-layout: $(LAYOUT_GDS)
+# always redrawn: the kit's PCells are cached under build/gds/pcells, so a
+# run takes seconds and never leaves a stale GDS after a patch
+layout:
+	$(PYTHON) layout/lna_core.py $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/lna_core.py layout/pcell.py spice/lna_core.spice
-	$(PYTHON) layout/lna_core.py $@
-
-layout-plot: $(LAYOUT_GDS)
+layout-plot: layout
 	LNA_GDS=$(LAYOUT_GDS) LNA_PNG=$(LAYOUT_PNG) klayout -zz -r layout/plot.py
