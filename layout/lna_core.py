@@ -258,17 +258,23 @@ def build(out):
     draw = Drawing(top)
     kit = Kit(out.parent / "pcells", library)
 
+    placed = set()
+
     def npn_of(name):
         nodes, model, params = inst[name]
         if model != "npn13G2":
             raise SystemExit(f"lna_core: {name} is {model}, not npn13G2")
         return Npn(kit.cell("npn13G2", {"Nx": int(params.get("Nx", 1))}))
 
-    def rppd_of(name):
+    def rppd_of(name, register=None):
+        if register is not None:
+            register.add(name)
         nodes, model, params = inst[name]
         return Resistor(kit.cell("rppd", {"w": params["w"], "l": params["l"], "b": int(params.get("b", 0))}))
 
-    def mim_of(name):
+    def mim_of(name, register=None):
+        if register is not None:
+            register.add(name)
         nodes, model, params = inst[name]
         return Mim(kit.cell("cmim", {"w": params["w"], "l": params["l"]}))
 
@@ -279,6 +285,7 @@ def build(out):
         models = {tuple(sorted(inst[name][2].items())) for name in names}
         if len(models) > 1:
             raise SystemExit(f"lna_core: {pattern} holds unequal devices")
+        placed.update(names)
         return names
 
     def ptap(x, y, length):
@@ -289,12 +296,12 @@ def build(out):
     # -----------------------------------------------------------------------
     # Stage 1 input: DC block, Cex and feed
     # -----------------------------------------------------------------------
-    cin = mim_of("xcin")
+    cin = mim_of("xcin", placed)
     draw.put(cin, Place(-cin.bottom[0], -cin.size / 2 - cin.bottom[1]))
     cin_box = (0.0, -cin.size / 2, cin.size, cin.size / 2)
     draw.label("b1", "TM1", 2.0, -3.0, 6.0, 3.0)
 
-    cex = mim_of("xcex")
+    cex = mim_of("xcex", placed)
     cex_x = cin_box[2] + 3.0
     draw.put(cex, Place(cex_x - cex.bottom[0], -cex.size / 2 - cex.bottom[1]))
     cex_box = (cex_x, -cex.size / 2, cex_x + cex.size, cex.size / 2)
@@ -355,7 +362,7 @@ def build(out):
     draw.rect("M3", cin_box[2] - 3.0, -0.9, array_ends[0], 0.9)
 
     # feed resistor below Cex, top end on the trunk
-    rf1 = rppd_of("xrf1")
+    rf1 = rppd_of("xrf1", placed)
     rf1_x = cex_mid - 0.5 - rf1.high[0]
     rf1_y = cex_box[1] - 3.0 - rf1.high[3]
     draw.put(rf1, Place(rf1_x, rf1_y))
@@ -471,6 +478,39 @@ def build(out):
         draw.cuts("M2", fx + lx0, ref_y[ref] - 0.4, fx + lx1, ref_y[ref] + 0.4)
 
     row2_end = x2 + len(order) * unit_pitch
+
+    # optional shunt cap from each stage-2 base to vss, below the ref buses
+    shunts = {}
+    for name, (nodes, model, _) in inst.items():
+        bases = [node for node in nodes if re.fullmatch(r"base2_\d+", node)]
+        if model == "cap_cmim" and len(nodes) == 2 and bases and "vss" in nodes:
+            shunts[int(bases[0].split("_")[1])] = name
+    shunt_bottom = None
+    if shunts:
+        if sorted(shunts) != sorted(order):
+            raise SystemExit(f"lna_core: base shunt caps {sorted(shunts.values())} do not cover every unit")
+        if len({tuple(sorted(inst[name][2].items())) for name in shunts.values()}) > 1:
+            raise SystemExit("lna_core: the base shunt caps are unequal")
+        placed.update(shunts.values())
+        shunt = mim_of(shunts[order[0]])
+        if shunt.size > unit_pitch - 3.0:
+            raise SystemExit(f"lna_core: a base shunt cap of {shunt.size} um does not fit the unit pitch")
+        shunt_top = min(ref_y.values()) - 0.4 - 4.5
+        shunt_bottom = shunt_top - shunt.size
+        for slot, n in enumerate(order):
+            u0 = x2 + slot * unit_pitch
+            draw.put(shunt, Place(u0 - shunt.bottom[0], shunt_bottom - shunt.bottom[1]))
+            plate_y = shunt_bottom + shunt.top[3] - shunt.bottom[1]
+            if inst[shunts[n]][0][0] == "vss":
+                # base on the bottom plate: one Metal5 strap, top plates to the vss strip
+                draw.rect("M5", u0 + 0.3, shunt_top - 0.3, u0 + 2.3, cap_bottom + 0.3)
+                draw.rect("TM1", u0 + shunt.size / 2 - 1.0, shunt_bottom - 4.0, u0 + shunt.size / 2 + 1.0, plate_y - 1.0)
+            else:
+                # base on the top plate: Metal5 strap down to a drop onto the top plate
+                draw.rect("M5", u0 + 0.3, shunt_top + 1.0, u0 + 2.3, cap_bottom + 0.3)
+                draw.stack("M5", "TM1", u0 + 0.3, shunt_top + 1.0, u0 + 2.3, shunt_top + 3.0)
+                draw.rect("TM1", u0 + 0.3, plate_y - 2.0, u0 + 2.3, shunt_top + 3.0)
+                draw.rect("M5", u0 + shunt.size / 2 - 1.0, shunt_bottom - 4.0, u0 + shunt.size / 2 + 1.0, shunt_bottom + 0.3)
     for name, y in ref_y.items():
         draw.rect("M2", x2, y - 0.4, row2_end, y + 0.4)
         draw.label(name, "M2", row2_end - 2.0, y - 0.4, row2_end, y + 0.4)
@@ -521,14 +561,14 @@ def build(out):
     rail_ends = []
 
     # cb1: cap above the stage-1 cascode
-    cb1 = mim_of("xcb1")
+    cb1 = mim_of("xcb1", placed)
     cb1_right = cascode_ends[1] + 2.0
     cb1_bottom = cb1_y[0] + 2.5
     cb1_box = (cb1_right - cb1.size, cb1_bottom, cb1_right, cb1_bottom + cb1.size)
     draw.put(cb1, Place(cb1_box[0] - cb1.bottom[0], cb1_bottom - cb1.bottom[1]))
     draw.stack("M3", "TM1", cascode_ends[1] - 3.0, cb1_y[0] - 0.9, cascode_ends[1], cb1_y[0] + 0.9)
     draw.rect("TM1", cascode_ends[1] - 3.0, cb1_y[0] - 0.9, cascode_ends[1], cb1_bottom + 3.0)
-    rs1 = rppd_of("xrs1")
+    rs1 = rppd_of("xrs1", placed)
     rs1_mid = (cb1_box[0] + cb1_box[2]) / 2
     draw.rect("TM1", rs1_mid - 2.0, cb1_box[3] - 3.0, rs1_mid + 2.0, cb1_box[3] + 3.5)
     rail_ends.append(resistor_up(rs1, rs1_mid, cb1_box[3] + 1.5))
@@ -536,7 +576,7 @@ def build(out):
     draw.stack("M3", "M5", x2 - 4.0, vss_bus[0], x2 - 1.0, vss_bus[1])
 
     # cb2: cap right of the stage-2 cascode, over the end of the unit row
-    cb2 = mim_of("xcb2")
+    cb2 = mim_of("xcb2", placed)
     cb2_box = (row2_end + 4.0 - cb2.size, y_b + BUS_OUT + 1.5, row2_end + 4.0, y_b + BUS_OUT + 1.5 + cb2.size)
     if cb2_box[0] < cascode2_ends[1] + 8.0:
         raise SystemExit("lna_core: the stage-2 cascode row runs into cb2")
@@ -544,7 +584,7 @@ def build(out):
     draw.rect("M3", cascode2_ends[1] - 1.0, cb2_bus[0], cascode2_ends[1] + 3.0, cb2_bus[1])
     draw.stack("M3", "TM1", cascode2_ends[1], cb2_bus[0], cascode2_ends[1] + 3.0, cb2_bus[1])
     draw.rect("TM1", cascode2_ends[1], cb2_bus[0], cb2_box[0] + 3.0, cb2_bus[1])
-    rs2 = rppd_of("xrs2")
+    rs2 = rppd_of("xrs2", placed)
     rs2_mid = (cb2_box[0] + cb2_box[2]) / 2
     draw.rect("TM1", rs2_mid - 2.0, cb2_box[3] - 3.0, rs2_mid + 2.0, cb2_box[3] + 3.5)
     rail_ends.append(resistor_up(rs2, rs2_mid, cb2_box[3] + 1.5))
@@ -555,22 +595,31 @@ def build(out):
     draw.label("vss", "M3", x2 - 4.0, vss_bus[0], x2 - 2.0, vss_bus[1])
 
     # output series cap above the stage-2 cascode, shunt above it
-    cout = mim_of("xcout")
+    cout = mim_of("xcout", placed)
     cout_mid = (cascode2_ends[0] + cascode2_ends[1]) / 2
     cout_box = (cout_mid - cout.size / 2, c2_bus[1] + 3.0, cout_mid + cout.size / 2, c2_bus[1] + 3.0 + cout.size)
     draw.put(cout, Place(cout_box[0] - cout.bottom[0], cout_box[1] - cout.bottom[1]))
     draw.stack("M3", "TM1", cout_mid - 2.0, c2_bus[0], cout_mid + 2.0, c2_bus[1])
     draw.rect("TM1", cout_mid - 2.0, c2_bus[0], cout_mid + 2.0, cout_box[1] + 3.0)
     draw.label("out", "M5", cout_box[0], cout_box[1], cout_box[0] + 0.6, cout_box[1] + 3.0)
-    rsh = rppd_of("xrsh")
+    rsh = rppd_of("xrsh", placed)
     draw.rect("TM1", cout_mid - 2.0, cout_box[3] - 3.0, cout_mid + 2.0, cout_box[3] + 3.5)
     rail_ends.append(resistor_up(rsh, cout_mid, cout_box[3] + 1.5))
 
     # supply bypass on the right
-    cdec = mim_of("xcdec")
+    cdec = mim_of("xcdec", placed)
     cdec_box = (vss_strap[1] + 4.0, vss_bus[1] - cdec.size + 8.0, vss_strap[1] + 4.0 + cdec.size, vss_bus[1] + 8.0)
     draw.put(cdec, Place(cdec_box[0] - cdec.bottom[0], cdec_box[1] - cdec.bottom[1]))
     draw.rect("M5", vss_strap[0], vss_bus[0], cdec_box[0] + 1.0, vss_bus[1])
+    if shunt_bottom is not None:
+        strip = (shunt_bottom - 4.0, shunt_bottom - 2.0)
+        vss_layer = "M5" if inst[shunts[order[0]]][0][0] != "vss" else "TM1"
+        draw.rect(vss_layer, x2, strip[0], cdec_box[0] + 2.0, strip[1])
+        if vss_layer == "M5":
+            draw.rect("M5", cdec_box[0], strip[0], cdec_box[0] + 2.0, cdec_box[1] + 1.0)
+        else:
+            draw.stack("M5", "TM1", cdec_box[0], strip[0], cdec_box[0] + 2.0, strip[1])
+            draw.rect("M5", cdec_box[0], strip[0], cdec_box[0] + 2.0, cdec_box[1] + 1.0)
     rail_y = max(end[1] for end in rail_ends) + 2.0
     cdec_mid = (cdec_box[0] + cdec_box[2]) / 2
     draw.rect("TM1", cdec_mid - 3.0, cdec_box[3] - 3.0, cdec_mid + 3.0, rail_y + 4.0)
@@ -583,6 +632,9 @@ def build(out):
     # -----------------------------------------------------------------------
     # Finish
     # -----------------------------------------------------------------------
+    missing = sorted(name for name, (_, model, _) in inst.items() if model != "cparasitic" and name not in placed)
+    if missing:
+        raise SystemExit(f"lna_core: the schematic holds devices that no group places: {missing}")
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     return top
