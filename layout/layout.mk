@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # layout.mk  drawn core, build/gds/lna_core.gds
 # ---------------------------------------------------------------------------
-PYTHON ?= python3
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 LAYOUT_GDS := build/gds/lna_core.gds
 LAYOUT_PNG := doc/plots/lna_core_layout.png

@@ -66,13 +66,6 @@ def read_schematic(path=SCHEMATIC):
     return ports, instances
 
 
-def microns(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text.strip())
-    if not match:
-        raise SystemExit(f"lna_core: size {text!r} is not in um")
-    return float(match.group(1))
-
-
 # ---------------------------------------------------------------------------
 # Kit PCells, one klayout run each
 # ---------------------------------------------------------------------------
@@ -192,9 +185,8 @@ class Drawing:
         layer = METAL_LAYER[metal]
         self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer, texttype=TEXT))
 
-    def put(self, device, place, rotation=0):
-        self.cell.add(gdstk.Reference(device.cell, (snap(place.x), snap(place.y)),
-                                      rotation=rotation, x_reflection=place.sign < 0))
+    def put(self, device, place):
+        self.cell.add(gdstk.Reference(device.cell, (snap(place.x), snap(place.y)), x_reflection=place.sign < 0))
 
 
 # ---------------------------------------------------------------------------
@@ -203,7 +195,7 @@ class Drawing:
 # Local rows have the emitters on y = 0, the collector above and the base
 # below. Each terminal is brought out to Metal3: collector bus at +4.2..+6.0,
 # base at -6.0..-4.2, emitter as a Metal2..Metal4 pad on the device.
-BUS_IN, BUS_OUT, STACK_OUT = 4.2, 6.0, 6.0
+BUS_IN, BUS_OUT = 4.2, 6.0
 
 
 def npn_row(draw, npn, xs, y, mirror, collector_bus=True, base_bus=True, emitter_pad=True):
@@ -212,12 +204,12 @@ def npn_row(draw, npn, xs, y, mirror, collector_bus=True, base_bus=True, emitter
     for x in xs:
         draw.put(npn, Place(x, y, mirror))
         cx0, cy0, cx1, _ = npn.collector
-        draw.rect("M1", *place.box(x + cx0, cy0, x + cx1, STACK_OUT))
-        draw.stack("M1", "M3", *place.box(x + cx0, BUS_IN, x + cx1, STACK_OUT))
+        draw.rect("M1", *place.box(x + cx0, cy0, x + cx1, BUS_OUT))
+        draw.stack("M1", "M3", *place.box(x + cx0, BUS_IN, x + cx1, BUS_OUT))
         bx0, _, bx1, by1 = npn.base
         if base_bus:
-            draw.rect("M1", *place.box(x + bx0, -STACK_OUT, x + bx1, by1))
-            draw.stack("M1", "M3", *place.box(x + bx0, -STACK_OUT, x + bx1, -BUS_IN))
+            draw.rect("M1", *place.box(x + bx0, -BUS_OUT, x + bx1, by1))
+            draw.stack("M1", "M3", *place.box(x + bx0, -BUS_OUT, x + bx1, -BUS_IN))
         if emitter_pad:
             ex0, ey0, ex1, ey1 = npn.emitter
             draw.stack("M2", "M4", *place.box(x + ex0, ey0, x + ex1, ey1))
@@ -264,7 +256,8 @@ def build(out):
         nodes, model, params = inst[name]
         if model != "npn13G2":
             raise SystemExit(f"lna_core: {name} is {model}, not npn13G2")
-        return Npn(kit.cell("npn13G2", {"Nx": int(params.get("Nx", 1))}))
+        sizes = {key: value for key, value in params.items() if key in ("le", "we")}
+        return Npn(kit.cell("npn13G2", {"Nx": int(params.get("Nx", 1)), **sizes}))
 
     def rppd_of(name, register=None):
         if register is not None:
@@ -276,6 +269,8 @@ def build(out):
         if register is not None:
             register.add(name)
         nodes, model, params = inst[name]
+        if params["w"] != params["l"]:
+            raise SystemExit(f"lna_core: {name} is not square, and the script places square MIMs only")
         return Mim(kit.cell("cmim", {"w": params["w"], "l": params["l"]}))
 
     def group(pattern):
@@ -287,11 +282,6 @@ def build(out):
             raise SystemExit(f"lna_core: {pattern} holds unequal devices")
         placed.update(names)
         return names
-
-    def ptap(x, y, length):
-        tap = Resistor(kit.cell("ptap1", {"w": "1u", "l": f"{length}u"}))
-        draw.put(tap, Place(x, y))
-        return tap
 
     # -----------------------------------------------------------------------
     # Stage 1 input: DC block, Cex and feed
@@ -573,6 +563,17 @@ def build(out):
     draw.rect("TM1", rs1_mid - 2.0, cb1_box[3] - 3.0, rs1_mid + 2.0, cb1_box[3] + 3.5)
     rail_ends.append(resistor_up(rs1, rs1_mid, cb1_box[3] + 1.5))
     draw.rect("M5", cb1_box[2] - 1.0, vss_bus[0], x2 - 1.0, vss_bus[1])
+
+    # substrate ties above and below the input array, fed from cb1's plate
+    tie_in = row_y[0] + BUS_OUT + 2.0
+    tie_x = (array_ends[0] - 4.0, array_ends[1])
+    tap = Resistor(kit.cell("ptap1", {"w": f"{snap(tie_x[1] - tie_x[0] - 1.0)}u", "l": "1u"}))
+    for sign in (1, -1):
+        y0, y1 = sorted((sign * tie_in, sign * (tie_in + 1.4)))
+        draw.put(tap, Place(tie_x[0] + 0.5, y0 + 0.2))
+        draw.stack("M1", "M5", tie_x[0], y0, tie_x[1], y1)
+    draw.rect("M4", tie_x[0], -tie_in - 1.4, tie_x[0] + 2.0, tie_in + 1.4)
+    draw.rect("M5", tie_x[1] - 1.0, tie_in, cb1_box[0] + 1.0, tie_in + 1.4)
     draw.stack("M3", "M5", x2 - 4.0, vss_bus[0], x2 - 1.0, vss_bus[1])
 
     # cb2: cap right of the stage-2 cascode, over the end of the unit row
@@ -635,6 +636,9 @@ def build(out):
     missing = sorted(name for name, (_, model, _) in inst.items() if model != "cparasitic" and name not in placed)
     if missing:
         raise SystemExit(f"lna_core: the schematic holds devices that no group places: {missing}")
+    labelled = {label.text for label in top.labels}
+    if set(ports) - labelled:
+        raise SystemExit(f"lna_core: ports without a label: {sorted(set(ports) - labelled)}")
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     return top

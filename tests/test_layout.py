@@ -41,12 +41,6 @@ def test_reader_fails_on_missing_file(tmp_path):
         layout.read_schematic(tmp_path / "absent.spice")
 
 
-def test_microns_reads_um_and_refuses_other_units():
-    assert layout.microns("18.26u") == pytest.approx(18.26)
-    with pytest.raises(SystemExit):
-        layout.microns("18.26n")
-
-
 # ---------------------------------------------------------------------------
 # Geometry
 # ---------------------------------------------------------------------------
