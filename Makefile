@@ -20,13 +20,13 @@ tables:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-agc: rtl
+agc: rtl layout
 	signoff sim $(CONFIG) agc --corner typical
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
 pending:

@@ -12,7 +12,6 @@
 * input impedance and Lb, outside the core, cancels the reactance.
 xcin    b1     base1  cap_cmim w=51.64u l=51.64u      $ 4 pF DC block, 8 ohm at 5.2 GHz
 xcex    base1  e1     cap_cmim w=11.55u l=11.55u      $ 200 fF Cex, Zopt 65-j19 against Zin 50
-xcwb    base1  vss    cparasitic c=20f
 
 * input array, 32 x Nx=2 at 62.5 uA per emitter (table Nx=1, 59-70 uA row,
 * NFmin 0.29 dB and fT 62-72 GHz at typical)
@@ -63,7 +62,6 @@ xqc1_2  c1     cb1    q1c    vss    npn13G2 Nx=8
 xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8
 xrs1    vcc    cb1    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
-xcwc1   c1     vss    cparasitic c=20f
 
 * ---------------------------------------------------------------------------
 * Stage 2 units
@@ -123,7 +121,6 @@ xqc2_2  c2     cb2    q2c    vss    npn13G2 Nx=10
 xqc2_3  c2     cb2    q2c    vss    npn13G2 Nx=10
 xrs2    vcc    cb2    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb2    cb2    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
-xcwc2   c2     vss    cparasitic c=20f
 
 * ---------------------------------------------------------------------------
 * Output match
