@@ -57,6 +57,68 @@ failed in the noise bench, because the gate of an off leg's PMOS mirror floated.
 The bias mirror's off NMOS sinks leave a leakage path, which removes the
 floating node in the macro.
 
+1.6 Output left unmatched
+-------------------------
+
+RFOUT is a 50 ohm output, yet the first cut gave S22 near -1 dB from 5.1 to
+5.3 GHz in every mode, because Lc2's parallel loss resistance (near 1 kohm)
+faced the load through a series DC block. A lossless L-section would have
+shown c2 that loss resistance again (about 490 ohm), and stage 2 would clip
+at the thresholds. A 108 ohm rppd shunt from c2 to VCC now takes the tank to
+about 100 ohm, Lc2 is 2.1 nH and the series cap_cmim is 0.54 pF, so the match
+has a Q near 1 and c2 sees about 50 ohm. A mode-4 S-parameter run of the
+schematic gave S22 of -17.0 dB or better from 5.1 to 5.3 GHz and S21 of 20.7,
+22.1 and 19.6 dB at typical, slow_cold and fast_hot, about 2.8 dB below the
+unmatched output.
+
+1.7 Stage-2 headroom
+--------------------
+
+A hand estimate with an npn13G2 Vbe of 0.95 V at slow_cold put the stage-2
+units at 0.33 V of Vce once the 64 mV emitter drop was counted. The sparam
+bench now prints the Vce of Q1, of every stage-2 unit that is on and of both
+cascodes in mode 4. The stage-2 cascode's Vbe at 4 mA is 0.86 V at slow_cold,
+so the units keep 0.414 V and Q1 0.476 V (schematic and extracted core alike),
+and stage 2 was not resized. The 14 mV of margin is held by the project's
+stage_headroom row at every corner.
+
+1.8 Wire loads in the drawn core
+--------------------------------
+
+signoff's LVS refuses a drawn cell whose schematic holds cparasitic wire
+loads, so LVS failed while the core schematic kept its three estimated loads.
+They were removed from spice/lna_core.spice, since the extracted wiring (about
+775 fF) replaces them in every macro bench. The extracted c1 carries 65 fF of
+wiring against the 20 fF estimate, which pulls the Lc1 tank nearer 5.2 GHz,
+so the extracted core shows about 1.7 dB more gain than its schematic.
+
+1.9 npn13G2 labels and the DRC deck
+-----------------------------------
+
+The kit's DRC deck recognises an npn13G2 by its TEXT labels (npn13G2 and E on
+63/0) over the Metal2 emitter pin inside the TRANS marker, and only then
+exempts the device's contact bars from CntB.h1 and nSDB.e. With the PCell
+labels removed every npn13G2 failed both rules. The layout script keeps every
+label and pin shape of the generated PCells, which LVS ignores.
+
+1.10 Shared buses of mirrored rows
+----------------------------------
+
+Mirrored rows of npn13G2 share each base and collector bus on Metal3. In the
+first drawing each row's via stack sat 0.2 um off the bus centre, so the cuts
+of the two rows interleaved and gave 238 V1.b and V2.b spacing errors. Each
+stack now fills the whole bus width, so the cuts of both rows fall on one grid.
+
+1.11 Schematic cells beside the drawn core
+------------------------------------------
+
+A row of kind analog fails when its bench holds a listed cell that has no
+layout, so hbt_bias and the coils could not be listed as schematic cells in
+signoff/lna_core.toml. The core testbench includes their schematics itself and
+feeds hbt_bias from bench currents, so the core is simulated as extracted while
+its bias still tracks temperature. The off legs' pins are tied to VCC through
+1 Gohm, which holds each PMOS diode at zero Vgs as the mirror's off sink does.
+
 2 Detector and flash
 ====================
 
