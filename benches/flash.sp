@@ -1,0 +1,66 @@
+Sniffhold flash order bench
+* ---------------------------------------------------------------------------
+* flash.sp  trip order of the three comparators on a short RF ramp
+* ---------------------------------------------------------------------------
+.include ../spice/sniffhold_analog.spice
+
+* ---------------------------------------------------------------------------
+* Ramp
+* ---------------------------------------------------------------------------
+* No signal first, then the ramp, linear in dBm at 275 dB/us, then a hold at
+* -11 dBm. The detector and comparators lag a ramp this fast by several dB,
+* so the printed levels are not thresholds. Only their order is judged.
+.param t_on    = 10n
+.param t_start = 20n
+.param t_stop  = 100n
+.param t_end   = 180n
+.param p_start = -33
+.param p_stop  = -11
+.param f_rf    = 5.2g
+.param emf0    = 0.632456
+.param rate    = {(p_stop - p_start) / (t_stop - t_start)}
+
+* supplies and references
+vvcc   vcc    0      {vcc}
+vvdd   vdd    0      {vdd}
+vhalf  half   0      {vdd/2}
+iibias 0      ibias  50u
+ribias ibias  0      10meg
+vvref  vrefs  0      0.6
+rvref  vrefs  vref   100
+rpd    pd     0      100
+
+* mode 4 through kit buffers
+xleg0  leg_en0 0    vdd 0  sg13g2_buf_1
+xleg1  leg_en1 0    vdd 0  sg13g2_buf_1
+xleg2  leg_en2 vdd  vdd 0  sg13g2_buf_1
+
+* RF through the 50 ohm source
+brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, min({p_stop}, {p_start} + {rate} * max(0, time-{t_start})) / 20)
++                    * sin(6.283185307 * {f_rf} * time)
+rsrc   emf    rfin   50
+rload  rfout  0      50
+
+xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 flash2  sniffhold_analog
+xnext0 next0 flash0 vdd 0  sg13g2_buf_1
+xnext1 next1 flash1 vdd 0  sg13g2_buf_1
+xnext2 next2 flash2 vdd 0  sg13g2_buf_1
+
+.save v(flash0) v(flash1) v(flash2) v(half)
+.tran 10p {t_end} 0 1n
+
+* The RF ramp is costly, so the transient takes ngspice's default reltol,
+* which carried the same chain to -11 dBm at every corner.
+.option reltol=1e-3
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+.meas tran trip1_s    when v(flash0)=v(half) rise=1
+.meas tran trip2_s    when v(flash1)=v(half) rise=1
+.meas tran trip3_s    when v(flash2)=v(half) rise=1
+.meas tran order_errors param='(trip2_s > trip1_s ? 0 : 1) + (trip3_s > trip2_s ? 0 : 1)'
+.meas tran ramp1_dbm   param='min(p_stop, p_start + rate * (trip1_s - t_start))'
+.meas tran ramp2_dbm   param='min(p_stop, p_start + rate * (trip2_s - t_start))'
+.meas tran ramp3_dbm   param='min(p_stop, p_start + rate * (trip3_s - t_start))'
+.end
