@@ -49,8 +49,8 @@ xnext2 next2 flash2 vdd 0  sg13g2_buf_1
 .save v(flash0) v(flash1) v(flash2) v(half)
 .tran 10p {t_end} 0 1n
 
-* The RF ramp is costly, so the transient takes ngspice's default reltol,
-* which carried the same chain to -11 dBm at every corner.
+* The RF ramp is costly, so the transient takes ngspice's default reltol
+* to -11 dBm, as the thresholds bench does.
 .option reltol=1e-3
 
 * ---------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from .waves import MeasurementError, read_table, run_folder, setting
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
-RAMP = {"p_start": -33.0, "p_stop": -11.0, "t_on": 60e-9, "t_start": 100e-9, "t_stop": 320e-9}
+RAMP = {"p_start": -33.0, "p_stop": -11.0, "t_on": 30e-9, "t_start": 60e-9, "t_stop": 280e-9, "t_end": 320e-9}
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
 MINUTES = 12
@@ -62,7 +62,8 @@ set num_threads=1
 ac lin 1 {f_rf} {f_rf}
 let s1gain_db = db(v(xdut.c1))
 print s1gain_db
-tran 10p {t_stop} 0 1n
+tran 10p {t_end} 0 1n
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {columns}
@@ -106,6 +107,15 @@ def envelope(time, volts, when, periods=4):
     return float((volts[window].max() - volts[window].min()) / 2)
 
 
+def run_cost(text):
+    """CPU seconds and accepted time points of a run, from its rusage lines."""
+    seconds = re.search(r"(?m)^Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text)
+    points = re.search(r"(?mi)^(?:tranpoints|Transient timepoints)\s*=\s*(\d+)", text)
+    if not seconds or not points:
+        raise MeasurementError("the run printed no analysis time or time-point count")
+    return float(seconds[1]), int(points[1])
+
+
 def simulate(folder, label, header, netlist, root):
     """One run; returns (trip levels in dBm, stage-1 gain in dB, c1 amplitude and detector change at T1)."""
     table = f"{label}.dat"
@@ -128,9 +138,9 @@ def simulate(folder, label, header, netlist, root):
     first = trips[0]
     swing = envelope(columns["time"], columns["v(xdut.c1)"], first)
     detector = columns["v(xdut.vdet)"] - columns["v(xdut.vrep)"]
-    quiet = (columns["time"] > 20e-9) & (columns["time"] < RAMP["t_on"] - 5e-9)
+    quiet = (columns["time"] > 15e-9) & (columns["time"] < RAMP["t_on"] - 5e-9)
     change = float(numpy.interp(first, columns["time"], detector) - detector[quiet].mean())
-    return [float(ramp_level(when)) for when in trips], float(gain[1]), swing, change
+    return [float(ramp_level(when)) for when in trips], float(gain[1]), swing, change, run_cost(text)
 
 
 def main():
@@ -154,6 +164,9 @@ def main():
     print(f"s1gain_dev_db = {sampled[1] - nominal[1]:.4f}")
     print(f"c1_t1_mv = {sampled[2] * 1e3:.3f}")
     print(f"vdet_t1_mv = {sampled[3] * 1e3:.3f}")
+    for label, run in (("sampled", sampled), ("nominal", nominal)):
+        print(f"{label}_cpu_s = {run[4][0]:.1f}")
+        print(f"{label}_points = {run[4][1]}")
     return 0
 
 

@@ -62,3 +62,22 @@ def test_envelope_of_a_known_sine():
 def test_bench_without_a_sample_fails(tmp_path):
     code, figures, _ = run_post("sniffhold.thresholds", tmp_path, ROOT, {"SIGNOFF_SEED": ""})
     assert code != 0 and not figures
+
+
+RUSAGE = """\
+Transient timepoints = 41234
+Accepted timepoints = 30012
+Total analysis time (seconds) = 148.25
+"""
+
+
+def test_run_cost_from_rusage():
+    assert thresholds.run_cost(RUSAGE) == (pytest.approx(148.25), 41234)
+    assert thresholds.run_cost(RUSAGE.replace("148.25", "1.5e2")) == (pytest.approx(150.0), 41234)
+
+
+def test_run_cost_missing_fails():
+    with pytest.raises(MeasurementError):
+        thresholds.run_cost(RUSAGE.splitlines()[0])
+    with pytest.raises(MeasurementError):
+        thresholds.run_cost(RUSAGE.splitlines()[2])
