@@ -10,9 +10,11 @@ Sniffhold wakeup bench
 * Schedule
 * ---------------------------------------------------------------------------
 * Mode 4 after reset, a burst for mode 1, then the climb gives modes 2 and 3.
-* sniffhold.wakeup reads the t_down_m and t_up_m pairs. The run is 8.5 us
-* long with an RF burst, so the controller runs in Icarus.
+* sniffhold.wakeup reads the t_down_m and t_up_m pairs and the clock. Each
+* climb ends about 1.83 us after its wake, so the next PD comes 2.1 us after
+* it. The run holds an RF burst, so the controller runs in Icarus.
 .param t_clock   = 25n
+.param t_edge    = 5n
 .param t_reset   = 110n
 .param t_down_m4 = 0.5u
 .param t_up_m4   = 0.9u
@@ -20,11 +22,11 @@ Sniffhold wakeup bench
 .param t_burst1  = 1.70u
 .param t_down_m1 = 2.05u
 .param t_up_m1   = 2.45u
-.param t_down_m2 = 4.8u
-.param t_up_m2   = 5.2u
-.param t_down_m3 = 7.5u
-.param t_up_m3   = 7.9u
-.param t_stop    = 8.5u
+.param t_down_m2 = 4.55u
+.param t_up_m2   = 4.95u
+.param t_down_m3 = 7.05u
+.param t_up_m3   = 7.45u
+.param t_stop    = 8.05u
 .param p_burst   = -12
 .param f_rf      = 5.2g
 
@@ -41,7 +43,7 @@ rvref  vrefs  vref   100
 * ---------------------------------------------------------------------------
 * Clock, reset and power-down
 * ---------------------------------------------------------------------------
-vclk   clks   0  pulse(0 {vdd} 5n 100p 100p {t_clock/2-100p} {t_clock})
+vclk   clks   0  pulse(0 {vdd} {t_edge} 100p 100p {t_clock/2-100p} {t_clock})
 rclk   clks   clk    100
 vrst   rsts   0  pwl(0 0 {t_reset} 0 {t_reset+200p} {vdd})
 rrst   rsts   rst_n  100
@@ -72,11 +74,13 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 
 .control
 set num_threads=1
+save v(mode0) v(mode1) v(xdut.xana.vdet) v(xdut.xana.vrep) l.xdut.xana.xlc1.lcoil#branch l.xdut.xana.xlc2.lcoil#branch
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop
-tran 10p 8.5u 0 1n
+tran 10p 8.05u 0 1n
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(mode0) v(mode1) v(vcc) v(xdut.xana.c1) v(xdut.xana.c2)
+wrdata wakeup.dat v(mode0) v(mode1) v(xdut.xana.vdet) v(xdut.xana.vrep) i(l.xdut.xana.xlc1.lcoil) i(l.xdut.xana.xlc2.lcoil)
 .endc
 .end

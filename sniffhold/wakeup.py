@@ -7,14 +7,18 @@ from pathlib import Path
 import numpy
 
 from .agc import mode_at, mode_trace
-from .waves import MeasurementError, deck_parameters, read_table, run_folder, setting
+from .waves import MeasurementError, deck_parameters, read_table, run_folder, setting, value_at
 
 DECK = Path("benches/wakeup.sp")
 TABLE = "wakeup.dat"
-STAGES = {"stage1": ("v(vcc)", "v(xdut.xana.c1)"), "stage2": ("v(vcc)", "v(xdut.xana.c2)")}
+# ngspice counts a coil's current from the c1 or c2 end towards VCC, so the
+# stage current is its negative
+STAGES = {"stage1": "i(l.xdut.xana.xlc1.lcoil)", "stage2": "i(l.xdut.xana.xlc2.lcoil)"}
+DET, REP = "v(xdut.xana.vdet)", "v(xdut.xana.vrep)"
 TOLERANCE = 0.05
 REFERENCE_SPAN = 90e-9
 WINDOW = 600e-9
+BLANK_CYCLES = 8
 
 
 def settle_time(time, signal, release, reference, stop, tolerance=TOLERANCE):
@@ -33,6 +37,22 @@ def settle_time(time, signal, release, reference, stop, tolerance=TOLERANCE):
     return float(time[inside][outside[-1] + 1] - release)
 
 
+def blanking_end(release, schedule):
+    """The rising clock edge whose flash sample is the first that the controller acts on after a PD release.
+
+    PD passes two flops on falling edges, and the gated clock then gives
+    BLANK_CYCLES rising edges of blanking. A flash sample takes two more
+    edges to reach the mode, so the sample on the seventh edge is the first
+    one that counts.
+    """
+    period, first = schedule["t_clock"], schedule["t_edge"] + schedule["t_clock"] / 2
+    falling = first + period * numpy.ceil((release - first) / period)
+    if falling <= release:
+        falling += period
+    synchronised = falling + period
+    return synchronised + period / 2 + (BLANK_CYCLES - 2) * period
+
+
 def wakes(schedule):
     """[(stored mode, PD rise, PD fall)] that the deck's parameters describe."""
     found = []
@@ -45,23 +65,42 @@ def wakes(schedule):
 
 
 def measure(table, schedule, vdd):
-    times, modes = mode_trace(table["time"], table["v(mode0)"], table["v(mode1)"], vdd)
-    figures, worst = {}, 0.0
+    for name in ("t_clock", "t_edge"):
+        if name not in schedule:
+            raise MeasurementError(f"{DECK} sets no {name}")
+    time = table["time"]
+    times, modes = mode_trace(time, table["v(mode0)"], table["v(mode1)"], vdd)
+    difference = table[DET] - table[REP]
+    figures, worst, worst_blank, worst_peak = {}, 0.0, -numpy.inf, -numpy.inf
     for mode, down, up in wakes(schedule):
-        stop = min(up + WINDOW, table["time"][-1])
+        stop = min(up + WINDOW, time[-1])
         stored = mode_at(times, modes, up + WINDOW / 2) == mode == mode_at(times, modes, down - REFERENCE_SPAN)
-        for stage, (high, low) in STAGES.items():
-            drop = table[high] - table[low]
-            before = (table["time"] >= down - REFERENCE_SPAN) & (table["time"] < down - 10e-9)
+        for stage, column in STAGES.items():
+            current = -table[column]
+            before = (time >= down - REFERENCE_SPAN) & (time < down - 10e-9)
             if before.sum() < 2:
                 raise MeasurementError(f"no samples before PD at {down:.4g} s")
-            reference = float(drop[before].mean())
-            settled = settle_time(table["time"], drop, up, reference, stop)
-            time = settled if settled is not None and stored else stop - up
-            figures[f"settle_{stage}_m{mode}_ns"] = time * 1e9
-            figures[f"ratio_{stage}_m{mode}"] = float(drop[numpy.searchsorted(table["time"], stop) - 1] / reference)
-            worst = max(worst, time)
+            reference = float(current[before].mean())
+            if reference <= 0:
+                raise MeasurementError(f"{column} carries no current into {stage} before PD at {down:.4g} s")
+            settled = settle_time(time, current, up, reference, stop)
+            wake = settled if settled is not None and stored else stop - up
+            figures[f"settle_{stage}_m{mode}_ns"] = wake * 1e9
+            figures[f"ratio_{stage}_m{mode}"] = float(current[numpy.searchsorted(time, stop) - 1] / reference)
+            worst = max(worst, wake)
         figures[f"stored_m{mode}"] = int(stored)
+
+        start = blanking_end(up, schedule)
+        if start >= stop:
+            raise MeasurementError(f"blanking after the wake at {up:.4g} s ends after the run")
+        after = (time >= start) & (time <= stop)
+        blank = value_at(time, difference, start)
+        peak = max(blank, float(difference[after].max())) if after.any() else blank
+        figures[f"detrep_blank_m{mode}_mv"] = blank * 1e3
+        figures[f"detrep_peak_m{mode}_mv"] = peak * 1e3
+        worst_blank, worst_peak = max(worst_blank, blank), max(worst_peak, peak)
+    figures["detrep_blank_mv"] = worst_blank * 1e3
+    figures["detrep_peak_mv"] = worst_peak * 1e3
     figures["settle_ns"] = worst * 1e9
     return figures
 
@@ -71,7 +110,7 @@ def main():
         folder = run_folder()
         vdd = setting("SIGNOFF_VDD")
         schedule = deck_parameters(DECK, "t_")
-        columns = sorted({name for pair in STAGES.values() for name in pair} | {"v(mode0)", "v(mode1)"})
+        columns = sorted({*STAGES.values(), DET, REP, "v(mode0)", "v(mode1)"})
         table = read_table(folder / TABLE, columns)
         figures = measure(table, schedule, vdd)
     except MeasurementError as error:

@@ -5,28 +5,33 @@
 
 * The diode clamps the bottom of the AC-coupled node a, so its top rises by
 * up to twice the RF amplitude, and the follower carries that top onto the
-* hold cap. The replica repeats the clamp, follower, charger and discharge
-* four times over at four times the current, without RF, so det - rep
-* carries the signal and the drifting Vgs terms cancel.
+* hold cap. The replica is a device-for-device copy of the detector at the
+* same current and capacitance, with its coupling cap to ground in place of
+* c1. det and rep therefore start, settle and drift together, and det - rep
+* carries only the signal. Keep det and rep loaded alike.
 
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
-XPDI    pdb    pd     vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1
-XNDI    pdb    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPOFF   ibias  pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1
-XNOFF1  nbias  pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNOFF2  bias   pd     vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1
-XNOFF3  a      pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1
-XNOFF4  ar     pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1
-XNOFF5  det    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNOFF6  rep    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Every node that differs between detector and replica is forced to the same
+* rail in PD, so both come back from one state.
+XPDI    pdb    pd     vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter, drives 10 switches
+XNDI    pdb    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter, drives 10 switches
+XPOFF   ibias  pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; shuts the PMOS mirrors, sub-uA leakage
+XNOFF1  nbias  pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; empties the sink bus
+XNOFF2  bias   pd     vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1 ; empties the clamp bias, 10 uA peak
+XNOFF3  a      pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small, it loads node a
+XNOFF4  ar     pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as XNOFF3
+XNOFF5  det    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; det and rep alike
+XNOFF6  rep    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; det and rep alike
+XPOFF1  x      pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; charger off in PD
+XPOFF2  xr     pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same as XPOFF1
 
 * ---------------------------------------------------------------------------
 * Bias distribution
 * ---------------------------------------------------------------------------
-* 2 uA PMOS units: five take the 10 uA port current, five feed the clamp
-* stack and one feeds the 1 uA NMOS sink bus
+* 2 uA PMOS units of 2u/4u: five take the 10 uA port current, five feed the
+* clamp stack and two feed the 4 uA sink bus.
 XPB1    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
 XPB2    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
 XPB3    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
@@ -37,33 +42,45 @@ XPS2    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
 XPS3    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
 XPS4    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
 XPS5    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPN     nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
+XPN1    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
+XPN2    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
+* sink bus diode, four 1 uA units like the sinks
 XNB1    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNB2    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
+XNB3    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
+XNB4    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 
 * ---------------------------------------------------------------------------
 * Clamp bias
 * ---------------------------------------------------------------------------
-* Five clamp units over one half-width follower unit at 20 times the
-* follower density
-* puts det near 0.1 V with no signal, just above the discharge sink's
-* saturation and low enough for the comparator tails at 1.08 V.
+* Five 8u/1u units over one 4u/1u unit at 40 times the follower density put
+* det near 0.1 V with no signal, just above the discharge sink's saturation
+* and low enough for the comparator tails at 1.08 V. Shared by detector and
+* replica, so its own mismatch cancels.
 XMS1    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
 XMS2    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
 XMS3    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
 XMS4    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
 XMS5    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
 XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1
-XCB     bias   vss    cap_cmim w=10u l=10u
+XCB     bias   vss    cap_cmim w=10u l=10u ; holds bias against the clamp's RF current
 
 * ---------------------------------------------------------------------------
 * Detector
 * ---------------------------------------------------------------------------
-* 216 fF against about 35 fF on node a loads c1 with 30 fF.
+* 216 fF against about 35 fF on node a loads c1 with 30 fF. Clamp and
+* follower are four 2u/1u instances each, 8 um2 of gate apiece, which is all
+* that node a can carry at that load.
 XCC     c1     a      cap_cmim w=12u l=12u
-XMD     bias   bias   a      vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XMF     x      a      det    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
+XMD1    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMD2    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMD3    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMD4    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1 ; 1 uA clamp sink, sink unit
+XMF1    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMF2    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMF3    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMF4    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
 * PMOS charger, three times the follower current onto the hold node
 XPX     x      x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPC1    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
@@ -79,42 +96,25 @@ XCWD    det    vss    cparasitic c=5f
 * ---------------------------------------------------------------------------
 * Replica
 * ---------------------------------------------------------------------------
-XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XNAR1   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNAR2   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNAR3   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNAR4   ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=1 rfmode=1
-XPXR1   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPXR2   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPXR3   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPXR4   xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
+* Same devices, currents and capacitors as the detector, so det and rep
+* follow one another through wake-up at every corner.
+XCCR    ar     vss    cap_cmim w=12u l=12u ; stands in for XCC, c1 is an AC ground
+XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XNAR    ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
+XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPCR1   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPCR2   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XPCR3   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR4   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR5   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR6   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR7   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR8   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR9   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR10  rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR11  rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR12  rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
 XNDR1   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XNDR2   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR3   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR4   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR5   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR6   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR7   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR8   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 XCHR    rep    vss    cap_cmim w=10u l=10u
+XCWAR   ar     vss    cparasitic c=2f
 XCWR    rep    vss    cparasitic c=5f
 .ends peak_detector
