@@ -13,13 +13,16 @@ Sniffhold wakeup bench
 * sniffhold.wakeup reads the t_down_m and t_up_m pairs and the clock. Each
 * climb ends about 1.83 us after its wake, so the next PD comes 2.1 us after
 * it. The run holds an RF burst, so the controller runs in Icarus.
+* The burst is two clock cycles long because it costs two thirds of the run
+* time. At -12 dBm det rises above the comparators' input range, and mode 1
+* is taken while det falls back through it after the burst.
 .param t_clock   = 25n
 .param t_edge    = 5n
 .param t_reset   = 110n
 .param t_down_m4 = 0.5u
 .param t_up_m4   = 0.9u
 .param t_burst0  = 1.6u
-.param t_burst1  = 1.70u
+.param t_burst1  = 1.65u
 .param t_down_m1 = 2.05u
 .param t_up_m1   = 2.45u
 .param t_down_m2 = 4.55u
@@ -77,7 +80,7 @@ set num_threads=1
 save v(mode0) v(mode1) v(xdut.xana.vdet) v(xdut.xana.vrep) l.xdut.xana.xlc1.lcoil#branch l.xdut.xana.xlc2.lcoil#branch
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop
-tran 10p 8.05u 0 1n
+tran 10p 8.05u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames

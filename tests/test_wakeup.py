@@ -6,9 +6,10 @@ import pytest
 
 from helpers import ROOT, run_post, write_table
 from sniffhold import wakeup
-from sniffhold.waves import deck_parameters
+from sniffhold.waves import MeasurementError, deck_parameters
 
 VDD = 1.2
+CASES = ROOT / "tests" / "cases" / "wakeup"
 
 
 @pytest.fixture(scope="module")
@@ -16,29 +17,38 @@ def schedule():
     return deck_parameters(ROOT / wakeup.DECK, "t_")
 
 
-def synthetic(schedule, settle, forget=(), points=400001):
-    """Coil drops of 26 mV and 20 mV per unit that recover exponentially after each PD release."""
+def synthetic(schedule, settle, forget=(), points=400001, overshoot=None):
+    """Stage currents of 4 mA and 0.8 mA per unit that recover exponentially after each PD release.
+
+    det - rep jumps to overshoot[mode] volts at each release and decays with a
+    time constant of 40 ns.
+    """
     time = numpy.linspace(0, schedule["t_stop"], points)
     units = {4: 5, 1: 1, 2: 2, 3: 3}
     mode = numpy.full(len(time), 4)
-    stage1 = numpy.full(len(time), 0.026)
-    stage2 = numpy.full(len(time), 0.004 * units[4])
+    stage1 = numpy.full(len(time), 4e-3)
+    stage2 = numpy.full(len(time), 0.8e-3 * units[4])
+    difference = numpy.zeros(len(time))
     for stored, down, up in sorted(wakeup.wakes(schedule), key=lambda wake: wake[1]):
         mode[time >= down - 200e-9] = stored
-        stage2[time >= down - 200e-9] = 0.004 * units[stored]
+        stage2[time >= down - 200e-9] = 0.8e-3 * units[stored]
         woken = units[4] if stored in forget else units[stored]
         asleep = (time >= down) & (time < up)
         stage1[asleep], stage2[asleep] = 0.0, 0.0
         after = time >= up
         tau = settle[stored] / 3.0
         recover = 1 - numpy.exp(-(time[after] - up) / tau)
-        stage1[after] = 0.026 * recover
-        stage2[after] = 0.004 * woken * recover
+        stage1[after] = 4e-3 * recover
+        stage2[after] = 0.8e-3 * woken * recover
+        if overshoot:
+            difference[after] = overshoot[stored] * numpy.exp(-(time[after] - up) / 40e-9)
         if stored in forget:
             mode[after] = 4
     code = mode - 1
+    rep = numpy.full(len(time), 0.1)
     return {"time": time, "v(mode0)": (code & 1) * VDD, "v(mode1)": (code >> 1 & 1) * VDD,
-            "v(vcc)": numpy.full(len(time), 1.5), "v(xdut.xana.c1)": 1.5 - stage1, "v(xdut.xana.c2)": 1.5 - stage2}
+            wakeup.DET: rep + difference, wakeup.REP: rep,
+            wakeup.STAGES["stage1"]: -stage1, wakeup.STAGES["stage2"]: -stage2}
 
 
 def test_settle_time_of_a_known_exponential():
@@ -46,6 +56,14 @@ def test_settle_time_of_a_known_exponential():
     signal = 1 - numpy.exp(-time / 20e-9)
     assert wakeup.settle_time(time, signal, 0.0, 1.0, 1e-6) == pytest.approx(20e-9 * numpy.log(20), rel=0.01)
     assert wakeup.settle_time(time, signal, 0.0, 2.0, 1e-6) is None
+
+
+def test_blanking_ends_at_the_seventh_gated_edge():
+    clock = {"t_clock": 25e-9, "t_edge": 5e-9}
+    # falling edges at 917.5 ns (first flop) and 942.5 ns (PD synchronised),
+    # then rising edges from 955 ns, the seventh at 1105 ns
+    assert wakeup.blanking_end(900e-9, clock) == pytest.approx(1105e-9, abs=1e-12)
+    assert wakeup.blanking_end(917.5e-9, clock) == pytest.approx(1130e-9, abs=1e-12)
 
 
 def test_worst_wake_is_reported_in_either_order(schedule):
@@ -58,11 +76,33 @@ def test_worst_wake_is_reported_in_either_order(schedule):
         assert figures[f"settle_stage1_m{5 - slow}_ns"] == pytest.approx(60, rel=0.02)
 
 
+def test_detector_difference_at_end_of_blanking(schedule):
+    settle = {mode: 60e-9 for mode in (1, 2, 3, 4)}
+    for high in (4, 3):
+        overshoot = {mode: 0.1 for mode in (1, 2, 3, 4)}
+        overshoot[high] = 1.0
+        figures = wakeup.measure(synthetic(schedule, settle, overshoot=overshoot), schedule, VDD)
+        for mode, _, up in wakeup.wakes(schedule):
+            delay = wakeup.blanking_end(up, schedule) - up
+            expected = overshoot[mode] * numpy.exp(-delay / 40e-9) * 1e3
+            assert figures[f"detrep_blank_m{mode}_mv"] == pytest.approx(expected, rel=0.01)
+        delay = wakeup.blanking_end(schedule[f"t_up_m{high}"], schedule) - schedule[f"t_up_m{high}"]
+        assert figures["detrep_blank_mv"] == pytest.approx(1e3 * numpy.exp(-delay / 40e-9), rel=0.01)
+        assert figures["detrep_peak_mv"] == pytest.approx(figures["detrep_blank_mv"], rel=0.01)
+
+
 def test_forgotten_mode_fails(schedule):
     settle = {mode: 60e-9 for mode in (1, 2, 3, 4)}
     figures = wakeup.measure(synthetic(schedule, settle, forget=(2,)), schedule, VDD)
     assert figures["stored_m2"] == 0
     assert figures["settle_ns"] > 300
+
+
+def test_coil_current_of_the_wrong_sign_fails(schedule):
+    table = synthetic(schedule, {mode: 60e-9 for mode in (1, 2, 3, 4)}, points=100001)
+    table[wakeup.STAGES["stage2"]] = -table[wakeup.STAGES["stage2"]]
+    with pytest.raises(MeasurementError):
+        wakeup.measure(table, schedule, VDD)
 
 
 def test_post_prints_figures(tmp_path, schedule):
@@ -71,13 +111,20 @@ def test_post_prints_figures(tmp_path, schedule):
     code, figures, text = run_post("sniffhold.wakeup", tmp_path, ROOT)
     assert code == 0, text
     assert figures["settle_ns"] == pytest.approx(90, rel=0.05)
+    assert figures["detrep_blank_mv"] == pytest.approx(0, abs=1e-6)
 
 
 def test_missing_column_or_file_fails(tmp_path, schedule):
     code, figures, _ = run_post("sniffhold.wakeup", tmp_path, ROOT)
     assert code != 0 and not figures
     table = synthetic(schedule, {mode: 90e-9 for mode in (1, 2, 3, 4)}, points=20001)
-    del table["v(xdut.xana.c2)"]
+    del table[wakeup.REP]
     write_table(tmp_path / wakeup.TABLE, table)
+    code, figures, _ = run_post("sniffhold.wakeup", tmp_path, ROOT)
+    assert code != 0 and not figures
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / wakeup.TABLE).write_text((CASES / "garbled.dat").read_text())
     code, figures, _ = run_post("sniffhold.wakeup", tmp_path, ROOT)
     assert code != 0 and not figures
