@@ -80,7 +80,7 @@ set num_threads=1
 save v(mode0) v(mode1) v(xdut.xana.vdet) v(xdut.xana.vrep) l.xdut.xana.xlc1.lcoil#branch l.xdut.xana.xlc2.lcoil#branch
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop
-tran 10p 8.05u 0 2n
+tran 10p 8.05u 0 1n
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -15,40 +15,40 @@
 * ---------------------------------------------------------------------------
 * Every node that differs between detector and replica is forced to the same
 * rail in PD, so both come back from one state.
-XPDI    pdb    pd     vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; inverter, drives 10 switches
-XNDI    pdb    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter, drives 10 switches
-XPOFF   ibias  pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; shuts the PMOS mirrors, sub-uA leakage
-XNOFF1  nbias  pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; empties the sink bus
-XNOFF2  bias   pd     vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1 ; empties the clamp bias, 10 uA peak
-XNOFF3  a      pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small, it loads node a
-XNOFF4  ar     pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as XNOFF3
-XNOFF5  det    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; det and rep alike
-XNOFF6  rep    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1 ; det and rep alike
-XPOFF1  x      pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; charger off in PD
-XPOFF2  xr     pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same as XPOFF1
+XPDI    pdb    pd     vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1        ; minimum inverter, three PMOS switches
+XNDI    pdb    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1        ; minimum inverter, three PMOS switches
+XPOFF   ibias  pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1        ; shuts the PMOS mirrors, sub-uA leakage
+XNOFF1  nbias  pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1        ; empties the sink bus
+XNOFF2  bias   pd     vss    vss    sg13_lv_nmos w=1u   l=0.13u ng=1        ; empties the clamp bias, 10 uA peak
+XNOFF3  a      pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1        ; small, it loads node a
+XNOFF4  ar     pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ng=1        ; same as XNOFF3
+XNOFF5  det    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1        ; det and rep alike
+XNOFF6  rep    pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1        ; det and rep alike
+XPOFF1  x      pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1        ; charger off in PD
+XPOFF2  xr     pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1        ; same as XPOFF1
 
 * ---------------------------------------------------------------------------
 * Bias distribution
 * ---------------------------------------------------------------------------
 * 2 uA PMOS units of 2u/4u: five take the 10 uA port current, five feed the
 * clamp stack and two feed the 4 uA sink bus.
-XPB1    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPB2    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPB3    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPB4    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPB5    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPS1    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPS2    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPS3    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPS4    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPS5    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPN1    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
-XPN2    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1
+XPB1    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
+XPB2    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
+XPB3    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
+XPB4    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
+XPB5    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
+XPS1    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
+XPS2    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
+XPS3    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
+XPS4    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
+XPS5    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
+XPN1    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; sink bus feed, same as XPB
+XPN2    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; sink bus feed, same as XPB
 * sink bus diode, four 1 uA units like the sinks
-XNB1    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNB2    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNB3    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNB4    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
+XNB1    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
+XNB2    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
+XNB3    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
+XNB4    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
 
 * ---------------------------------------------------------------------------
 * Clamp bias
@@ -57,13 +57,13 @@ XNB4    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
 * det near 0.1 V with no signal, just above the discharge sink's saturation
 * and low enough for the comparator tails at 1.08 V. Shared by detector and
 * replica, so its own mismatch cancels.
-XMS1    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMS2    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMS3    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMS4    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMS5    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1
-XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1
-XCB     bias   vss    cap_cmim w=10u l=10u ; holds bias against the clamp's RF current
+XMS1    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
+XMS2    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
+XMS3    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
+XMS4    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
+XMS5    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
+XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1        ; half width at 10 uA, sets det near 0.1 V
+XCB     bias   vss    cap_cmim w=10u l=10u                                  ; holds bias against the clamp's RF current
 
 * ---------------------------------------------------------------------------
 * Detector
@@ -71,50 +71,50 @@ XCB     bias   vss    cap_cmim w=10u l=10u ; holds bias against the clamp's RF c
 * 216 fF against about 35 fF on node a loads c1 with 30 fF. Clamp and
 * follower are four 2u/1u instances each, 8 um2 of gate apiece, which is all
 * that node a can carry at that load.
-XCC     c1     a      cap_cmim w=12u l=12u
-XMD1    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMD2    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMD3    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMD4    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1 ; 1 uA clamp sink, sink unit
-XMF1    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMF2    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMF3    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMF4    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1
+XCC     c1     a      cap_cmim w=12u l=12u                                  ; 216 fF coupling, 30 fF load on c1
+XMD1    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
+XMD2    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
+XMD3    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
+XMD4    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
+XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA clamp sink, sink unit
+XMF1    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
+XMF2    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
+XMF3    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
+XMF4    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
 * PMOS charger, three times the follower current onto the hold node
-XPX     x      x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPC1    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPC2    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPC3    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
+XPX     x      x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger diode, 8u/4u for mirror matching
+XPC1    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger unit, 3:1 onto the hold node
+XPC2    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger unit, 3:1 onto the hold node
+XPC3    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger unit, 3:1 onto the hold node
 * 2 uA discharge into about 0.45 pF with the comparator gates, 4.4 mV/ns
-XND1    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XND2    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XCH     det    vss    cap_cmim w=10u l=10u
-XCWA    a      vss    cparasitic c=2f
-XCWD    det    vss    cparasitic c=5f
+XND1    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
+XND2    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
+XCH     det    vss    cap_cmim w=10u l=10u                                  ; hold cap, sets release with XND
+XCWA    a      vss    cparasitic c=2f                                       ; wire load
+XCWD    det    vss    cparasitic c=5f                                       ; wire load
 
 * ---------------------------------------------------------------------------
 * Replica
 * ---------------------------------------------------------------------------
 * Same devices, currents and capacitors as the detector, so det and rep
 * follow one another through wake-up at every corner.
-XCCR    ar     vss    cap_cmim w=12u l=12u ; stands in for XCC, c1 is an AC ground
-XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XNAR    ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1
-XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR1   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR2   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XPCR3   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1
-XNDR1   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XNDR2   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1
-XCHR    rep    vss    cap_cmim w=10u l=10u
-XCWAR   ar     vss    cparasitic c=2f
-XCWR    rep    vss    cparasitic c=5f
+XCCR    ar     vss    cap_cmim w=12u l=12u                                  ; stands in for XCC, c1 is an AC ground
+XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
+XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
+XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
+XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
+XNAR    ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XNA
+XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
+XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
+XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
+XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
+XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPX
+XPCR1   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPC
+XPCR2   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPC
+XPCR3   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPC
+XNDR1   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
+XNDR2   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
+XCHR    rep    vss    cap_cmim w=10u l=10u                                  ; as XCH
+XCWAR   ar     vss    cparasitic c=2f                                       ; wire load, as XCWA
+XCWR    rep    vss    cparasitic c=5f                                       ; wire load, as XCWD
 .ends peak_detector

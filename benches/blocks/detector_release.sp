@@ -3,7 +3,9 @@ Detector release from power-down without RF
 * detector_release.sp  det - rep after PD release, no RF
 * ---------------------------------------------------------------------------
 * Run in a folder that holds hdr.spi (the corner lines of a signoff run.sp)
-* and the kit's .spiceinit with the project root on its sourcepath.
+* and the kit's .spiceinit with the project root on its sourcepath. For the
+* offset, hdr.spi takes the corner's _mismatch sections and .option seed=N,
+* and dr_end is the sample's det - rep.
 .include hdr.spi
 .include spice/peak_detector.spice
 .include spice/comparator.spice
