@@ -13,9 +13,9 @@ Sniffhold wakeup bench
 * sniffhold.wakeup reads the t_down_m and t_up_m pairs and the clock. Each
 * climb ends about 1.83 us after its wake, so the next PD comes 2.1 us after
 * it. The run holds an RF burst, so the controller runs in Icarus.
-* The burst is two clock cycles long because it costs two thirds of the run
-* time. At -12 dBm det rises above the comparators' input range, and mode 1
-* is taken while det falls back through it after the burst.
+* The burst is two clock cycles long, because its RF time points cost most
+* of the run. At -12 dBm det reaches about 0.8 V, and mode 1 is taken only
+* after the burst, while det falls back.
 .param t_clock   = 25n
 .param t_edge    = 5n
 .param t_reset   = 110n
