@@ -49,11 +49,12 @@ XCWB   ibias  vss    cparasitic c=5f
 * ---------------------------------------------------------------------------
 * W/L of 2 at 20 uA keeps both pairs out of full steering up to the T3
 * difference of about 0.3 V, and the tail still has headroom at 1.08 V with
-* rep near 0.1 V. Equal W/L at equal current gives equal Vgs at any length,
-* so only the det device is kept small (three det gates load the hold node)
-* and the three others are four times its area for matching.
+* rep near 0.1 V. Equal W/L at equal current gives equal Vgs at any length.
+* The det and rep devices stay small and equal, so both hold nodes carry the
+* same gate load and the replica tracks the detector after PD release. The
+* ladder pair is four times their area for matching.
 XPA1   n1     det    ta     ta     sg13_lv_pmos w=8u   l=4u    ng=1
-XPA2   n2     rep    ta     ta     sg13_lv_pmos w=16u  l=8u    ng=1
+XPA2   n2     rep    ta     ta     sg13_lv_pmos w=8u   l=4u    ng=1
 XPB3   n1     ref    tb     tb     sg13_lv_pmos w=16u  l=8u    ng=1
 XPB4   n2     tap    tb     tb     sg13_lv_pmos w=16u  l=8u    ng=1
 
