@@ -15,7 +15,9 @@ cases by hand and reported faults that they could show. The first review
 gave findings R1 to R7, which were fixed in the plan itself. The second gave
 cases C1 to C3, which were each settled by the shortest simulation that shows
 them, or by the logic's directed test. The state after the first-cut macro is
-given in the last column of each table.
+given in the last column of each table. The landed first cut was then read and
+run by a reviewer who had no part in the plan, which gave findings S1 to S9
+(section 4).
 
 2 First review
 ==============
@@ -110,3 +112,76 @@ The cases of the second review are listed in the following table.
      - the controller's directed test (alternating case from mode 1)
      - Fixed in the RTL and covered by the directed test on the RTL and the gate netlist. The self-checking logic bench is not built yet.
 
+
+
+4 Review of the first cut
+=========================
+
+The first cut was read as netlists, benches and waveforms and run at the
+locked corners and at the crossings. Its findings are listed in the following
+table, with the state of the circuit that is committed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 15 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - S1
+     - critical
+     - The thresholds bench stopped on every sample at slow_cold with 'timestep too small' at the detector output, because the clamp and followers carried rfmode=1. The single 8u/1u clamp and follower gave 1.3 to 1.8 mV of offset, and the comparator 2.7 to 5 mV against 1.4 mV in all.
+     - Plain model in the detector. The comparator gained rppd-loaded preamplifier stages ahead of a small hysteretic stage, with output-steered hysteresis current.
+     - thresholds, 30 samples at slow_cold
+     - @S1@
+   * - S2
+     - critical
+     - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.
+     - The replica is a device-for-device copy of the detector with the same hold cap, det and rep are held at vss in PD and released together, and the comparator's det and rep inputs are equal devices.
+     - wakeup at every corner, stored modes 4, 1, 2 and 3, with det - rep printed at the end of blanking
+     - @S2@
+   * - S3
+     - major
+     - S22 was near -1 dB in band, since Lc2's loss resistance faced 50 ohm through a series DC block.
+     - A 108 ohm rppd shunt at c2, Lc2 of 2.1 nH and a 0.54 pF series cap_cmim, a match with a Q near 1.
+     - output_match (project row) at every corner
+     - @S3@
+   * - S4
+     - major
+     - The agc run stopped at fast_hot near -8 dBm.
+     - The device and cause are found with a stripped core bench (section 6 of the design notes).
+     - function at every corner
+     - @S4@
+   * - S5
+     - major
+     - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
+     - A CPU budget for each bench and the measured CPU time of each in the design notes.
+     - the sign-off run of CI
+     - @S5@
+   * - S6
+     - major
+     - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
+     - P1dB and IP3 in each mode in the datasheet, from a recorded make target.
+     - the datasheet step
+     - Not built yet. Listed in signoff/pending.
+   * - S7
+     - major
+     - A lossless output match shows c2 about 490 ohm, and the hand estimate gave stage 2 only 0.33 V of Vce at slow_cold.
+     - The resistive shunt of S3, and a bench that prints the Vce of Q1, the stage-2 units and both cascodes.
+     - sparam (vce_min, project row stage_headroom)
+     - @S7@
+   * - S8
+     - minor
+     - A match Q of 4.3 with the kit's 10% cap_cmim spread detunes S22 to -8 or -9 dB at the extremes.
+     - The low-Q match of S3.
+     - output_match at every corner and the crossings
+     - @S8@
+   * - S9
+     - major
+     - A core-alone bench fed with fixed bias voltages loses temperature tracking and fails at slow_cold.
+     - The core testbench feeds hbt_bias from bench currents and includes its schematic.
+     - core_gain in signoff/lna_core.toml at every corner
+     - @S9@

@@ -24,24 +24,26 @@ XPOFF  ibias  pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1
 * Tails
 * ---------------------------------------------------------------------------
 * 5 uA units off the 10 uA port: 20 uA for each input pair and for the
-* second stage, 10 uA for the hysteretic stage. At T3 the input pairs are
-* steered, so a tail mismatch shows at the input, and those units are long.
-XPB1   ibias  ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPB2   ibias  ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTA1  ta     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTA2  ta     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTA3  ta     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTA4  ta     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTB1  tb     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTB2  tb     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTB3  tb     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTB4  tb     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTC1  tc     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTC2  tc     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTC3  tc     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTC4  tc     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTD1  td     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
-XPTD2  td     ibias  vdd    vdd    sg13_lv_pmos w=32u  l=8u    ng=1
+* second stage, 10 uA for the hysteretic stage. The 10 uA port charges every
+* unit's gate after PD release, so the units are kept at 16 um2. With 32u/8u
+* units the port node took about 1 us to settle at fast_hot, and a macro
+* stored in mode 4 woke into mode 3.
+XPB1   ibias  ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPB2   ibias  ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTA1  ta     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTA2  ta     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTA3  ta     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTA4  ta     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTB1  tb     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTB2  tb     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTB3  tb     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTB4  tb     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTC1  tc     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTC2  tc     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTC3  tc     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTC4  tc     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTD1  td     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
+XPTD2  td     ibias  vdd    vdd    sg13_lv_pmos w=8u   l=2u    ng=1
 XCWB   ibias  vss    cparasitic c=5f
 
 * ---------------------------------------------------------------------------
