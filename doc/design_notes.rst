@@ -126,10 +126,12 @@ its bias still tracks temperature. The off legs' pins are tied to VCC through
 --------------------------------
 
 With the kit's rfmode=1 NMOS for the clamp diode and the followers, the
-transient stopped with 'timestep too small' at the clamp bias and at the
-detector output once c1 swung near 1 V (a -10 dBm input at typical with
-reltol=1e-3). With the plain model the same run completed. The clamp and
-followers use the plain model.
+transient stopped with 'timestep too small' at the detector output once c1
+swung near 1 V. The first cut still carried rfmode=1 in the clamp, followers
+and replica, and the thresholds bench stopped at the detector output near
+-11 dBm at slow_cold. Every detector device now uses the plain model, and the
+detector's block run with a 170 mV step at c1 and the wakeup bench with its
+-12 dBm burst ran to their ends at all three corners.
 
 2.2 Replica offset from wide devices
 -----------------------------------
@@ -173,23 +175,71 @@ left the charger gates low at release and det jumped to 1.2 V.
 2.7 Detector overshoot after PD release
 ---------------------------------------
 
-After PD release the detector and its replica both charge towards 0.7 V before
-they settle, and det - rep rises by up to 240 mV for several hundred ns, since
-the replica discharges faster than the main detector. Comparator 1 is then
-still set when the 8-cycle blanking ends, so a macro stored in mode 4 takes
-mode 3 after wake-up (wakeup bench at typical). A faster sink bus (8 uA on
-small units) shortened the spike in a block run but did not remove it. This
-failure is open.
+The first replica ran at four times the detector's current with the same hold
+capacitance. It settled sooner than the detector after PD release, so det - rep
+rose by up to 240 mV for several hundred ns, and a macro stored in mode 4 woke
+into mode 3. The replica is now a device-for-device copy of the detector, with
+a cap_cmim to ground in place of the c1 coupling cap, and every node that
+differs between the two is forced to the same rail in PD. The comparator's det
+and rep inputs are equal devices, so both hold nodes carry the same load.
+Without RF, det - rep stayed within 0.4 mV from 100 ns after release at all
+three corners in the block run (benches/blocks/detector_release.sp), and the
+wakeup bench read det - rep of 1.3 mV or less at the end of blanking.
 
 2.8 Offset over budget
 ----------------------
 
-Ten seeded block runs at slow_cold gave a combined offset at T1 of 3.8 to
-5.1 mV sigma (detector and replica 1.3 to 1.8 mV, comparator and ladder 2.7 to
-5 mV) against 1.4 mV budgeted. The comparator dominates, because its load and
-output-stage mismatch is divided by the low gain of input pairs that must stay
-linear up to the 0.3 V difference at T3. A preamplifier with rppd loads, or
-larger loads at a higher current, is the likely fix. This failure is open.
+Thirty-two seeded block runs at slow_cold gave 2.36 mV sigma of det - rep,
+against 0.8 mV allotted to the detector. With the clamp and follower
+mismatch-free the same deck gave 0.45 mV, so the two devices on node a set the
+offset. Splitting them into separate instances does not help at equal area,
+because the kit draws each instance's threshold with a sigma of 3.9 mV um over
+the root of its own area. A follower of 8u/4u in place of 8u/1u raised the c1
+load from 35 to 93 fF at slow_cold, so the 0.33 mV per device that the budget
+needs would load c1 with several hundred fF. This failure is open.
+
+2.9 Detector gain at T1
+-----------------------
+
+A 95 mV amplitude at c1 moved det - rep by 58, 69 and 49 mV at typical,
+slow_cold and fast_hot (benches/blocks/detector_transfer.sp), against 70 mV
+planned at T1. The first detector gave 64 mV at 95 mV in the same deck at
+typical. The clamp and the follower each lose about n Vt ln I0(A / n Vt)
+against an ideal rectifier. This failure is open.
+
+2.10 Comparator offset against the T3 range
+-------------------------------------------
+
+The input pairs must stay linear up to the 0.3 V difference at T3, so their
+gain into any load is close to one and load mismatch appears at the input
+nearly in full. The pairs now drive rppd loads and a second rppd-loaded stage
+of large devices, ahead of a small hysteretic stage whose hysteresis current
+is steered by the output. Sixteen seeded block runs at slow_cold
+(benches/blocks/comparator_offset.sp) gave 1.13, 1.12 and 1.49 mV sigma for
+comparator and ladder at T1, T2 and T3, against 1.0 mV allotted, with 9.8 to
+15.4 mV of hysteresis. A two-stage version met the offset at 0.9 mV but took
+712 ns to trip 13 mV past T1, because large gates sat on 5 uA nodes. This
+failure is open.
+
+2.11 Stop at the hysteresis switch
+----------------------------------
+
+The hysteresis current is steered by two PMOS switches driven by g and its
+inverse, so both are briefly off at each edge. Their common node had no
+capacitance, and one seeded block run stopped with 'timestep too small' there
+when comparator 1 released. A 2 fF wire load on that node removed the stop.
+
+2.12 Comparator tails after PD release
+--------------------------------------
+
+The first preamplified comparator built its tails from sixteen 32u/8u units on
+the 10 uA port, about 4000 um2 of gate. After PD release the port node took
+about 1 us to settle at fast_hot, disturbed the shared bias and the detector,
+and comparator 1 glitched, so a macro stored in mode 4 woke into mode 3 with
+stage 2 at 62% of its current 600 ns after release (wakeup bench). The units
+are now 8u/2u, and the same release run at fast_hot settled within 300 ns
+without a flash glitch. The offset block runs were not repeated with these
+units.
 
 3 Benches
 =========
@@ -225,6 +275,31 @@ ngspice's wrs2p wrote no Touchstone file after a .sp analysis, because it takes
 the reference resistance from a vector Rbase that .sp does not make. The sparam
 bench sets Rbase to 50 before each write.
 
+3.4 Run time of the wakeup bench
+--------------------------------
+
+The wakeup bench took 715 s of CPU at typical. Of its 74,606 accepted time
+points, 52,000 fell in the 100 ns RF burst (about 66 a cycle), and most of the
+rest lay around clock edges, about 20 an edge. Saving only the measured
+vectors cut the run to 613 s and its memory from 1.8 GB to 130 MB, and the
+burst was cut to two clock cycles, since mode 1 was taken 55 ns after the
+burst in both versions. With the preamplified comparators the runs took 375 s
+at typical and 443 s at fast_hot, against a budget of 360 s.
+
+3.5 Run time of the agc, thresholds and flash benches
+-----------------------------------------------------
+
+The agc bench at typical took 2257 s of CPU with the first-cut comparators:
+1.11 million Newton iterations over 251,000 accepted and 95,000 rejected time
+points, with device evaluation 80% of the time (1.6 ms an iteration). A
+profile of the analog top at strong RF gave 1.8 ms an iteration, of which the
+comparators and ladder took 0.6 ms, the detector 0.45 ms and the RF core and
+bias the rest. PSP MOS dominate, and the 60-unit rppd ladder costs little. The
+preamplified comparators raised the device count from 26 to 45 MOS each, so a
+thresholds run now takes 450 to 590 s (about 17 minutes a sample with both
+runs, against 2.5), and a flash run about 415 s. The agc bound was raised to
+75 minutes a run for that reason. None of these benches meets its budget yet.
+
 4 Controller
 ============
 
@@ -253,13 +328,16 @@ loop.
 ------------------------------
 
 The first narrowed ramp of the thresholds bench started at -29 dBm, and in
-some slow_cold seeds comparator 1 was already set before the ramp rose, so the
-bench stopped with no figure. The ramp now starts at -33 dBm, after 60 ns with
-no signal that give the detector's no-signal level, and rises at 100 dB/us to
--11 dBm, which keeps 30 seeds with their mismatch-free runs inside CI's time.
-At that rate the trip levels lie a few dB above the static ones,
+some slow_cold seeds of the first-cut comparator (offset 3.8 to 5.1 mV) comparator
+1 was already set before the ramp rose, so the bench stopped with no figure.
+The ramp then started at -33 dBm. With the replica detector and the
+preamplified comparator, two samples put T1 at -23.9 and -23.7 dBm of ramp
+level against -23.8 dBm without mismatch, so the ramp starts at -29 dBm again,
+after 25 ns without signal that give the detector's no-signal level, and rises
+at 100 dB/us to -11.5 dBm. The trip levels lie a few dB above the static ones,
 because the detector and comparator lag the ramp. The deviations compare two
-runs of the same ramp, so the lag is common to both.
+runs of the same ramp, so the lag is common to both, and the comparison with
+static levels on three samples is not run yet.
 
 6 Gain loop
 ===========
@@ -267,11 +345,25 @@ runs of the same ramp, so the lag is common to both.
 6.1 Strong input at fast_hot
 ----------------------------
 
-At fast_hot the agc transient stopped with 'timestep too small' at a stage-2
-unit at 0.999 us, where the ramp reaches -8 dBm, so the gain-mode sequence has
-no figure at that corner. The same ramp ran to its end at typical. At reltol 1e-3 the
-strong input drives the stage-2 units hard enough that ngspice cannot follow
-them. This failure is open.
+At fast_hot the agc transient stopped with 'timestep too small' near -8 dBm,
+so the gain-mode sequence has no figure at that corner. A stripped bench of
+lna_core, hbt_bias, the coils and bench currents with a 5.2 GHz ramp from -40
+to -8 dBm in 60 ns reproduces the stop in seconds. At fast_hot it stops at
+about -12 dBm in the stage-1 array (xq1_00), and at slow_cold, with an abrupt
+-14 dBm start, in the stage-1 cascode (xqc1_0), where c1 swings from 0.43 to
+2.21 V and falls below the cascode's emitter. The operating point at the stop
+is ordinary (Vbe 0.63 to 0.75 V, Vce 0.78 to 1.03 V in Q1), and npn13G2 is a
+VBIC model with quasi-saturation (qco of 1e-18) and self-heating. Three
+groups of attempts are recorded, and none ran through at fast_hot: tolerances
+and integration (reltol 1e-4, gmin 1e-10, itl4 100, abstol 1e-10, vntol
+1e-5, chgtol 1e-16, rshunt 1e9, trtol 1, trap with xmu 0.45 and 0.2); a
+largest step of 10 ps and 5 ps, which moved the stop to about -8 dBm; and a
+pair of npn13G2 diode clamps from c1 to VCC, which let slow_cold run but not
+fast_hot. Self-heating switched off on every HBT, as a diagnosis only, did not
+remove the stop, and only backward Euler (maxord 1) ran through, at five times
+the time points. The same stop ends the flash bench at fast_hot and at every
+crossing corner near -11 dBm, and one thresholds sample at slow_cold near
+-12 dBm. This failure is open.
 
 6.2 MODE code in passing
 ------------------------

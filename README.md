@@ -18,34 +18,41 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The table below gives the first-cut figures. Every figure comes from a schematic run with estimated wire loads, since the core is not drawn yet. The RF, wake-up, agc, power and power-down figures are from a sign-off run of CI (`signoff run signoff/sniffhold.toml`, which writes build/signoff/sniffhold/spec/table.md) on commit d66318c, whose circuits and RF, wake-up, power and power-down benches are those committed here, at the corners named. The thresholds figure is from `signoff sim signoff/sniffhold.toml thresholds --samples 2` with the ramp of 100 dB/us. The agc figure at typical is the committed agc post-processor applied to that sign-off run's waveform (the run's own post-processor counted four passes through a third MODE code as errors, see the design notes). The agc run at slow_cold was stopped before it ended.
+The figures below come from runs of the committed circuits with `signoff sim signoff/sniffhold.toml BENCH` on this commit's sources, unless a row says otherwise. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run of CI prints the same figures in build/signoff/sniffhold/spec/table.md.
 
-| Figure | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | 9.7, 15.7, 19.2, 23.5 | 11.0, 16.9, 20.3, 24.6 | 8.8, 14.9, 18.4, 22.7 |
-| Gain span, least step (dB) | at least 9, 2 | 13.8, 3.47 | 13.7, 3.45 | 13.9, 3.49 |
-| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 5.47 | 4.87 | 5.36 |
-| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -29.8 | -27.8 | -27.8 |
-| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.70 | 1.38 | 1.95 |
-| Wake-up from stored modes 1, 2, 3 (ns) | at most 300 | 69, 69, 69 | 78, 78, 78 | 62, 62, 63 |
-| Wake-up from stored mode 4 | at most 300 ns | not met, mode 3 is taken after wake-up | not met | not met |
-| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | not finished | no figure, the transient stopped at 0.999 us |
-| Active power, mode 4 (mW) | at most 16 | 14.3 | | |
-| Power-down current (uA) | below 10 (stretch) | | | 9.7 |
-| Threshold deviation, worst of 2 seeds (dB) | at most 1 over 30 seeds | | 0.93, 0.41, 0.29 | |
+| Figure | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | 8.8, 14.9, 18.4, 22.7 | 10.6, 16.5, 20.0, 24.2 | 7.4, 13.6, 17.1, 21.4 | sparam, extracted core |
+| Gain span, least step (dB) | at least 9, 2 | 13.9, 3.48 | 13.7, 3.44 | 14.1, 3.52 | sparam, extracted core |
+| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 117 | 84 | 152 | sparam, extracted core |
+| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.2 | -17.5 | -15.9 | sparam, extracted core |
+| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -22.3 | -16.6 | -23.2 | sparam, extracted core |
+| Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
+| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.82 | 1.47 | 2.08 | noise, extracted core |
+| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 21.7 | 23.3 | 20.4 | core (signoff/lna_core.toml), extracted core |
+| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.7 | see note | 65.4 | wakeup, extracted core |
+| Flash trip order, errors | 0 (project row) | 0 | 0 | no figure, the run stops | flash, extracted core |
+| Gain-mode sequence, checkpoints missed | 0 | see note | | no figure, the run stops | agc |
+| Active power, mode 4 (mW) | at most 16 | 14.5 | | | power, extracted core |
+| Power-down current (uA) | below 10 (stretch) | | | 6.9 | pdcurrent, extracted core |
+| Threshold deviation, worst of samples (dB) | at most 1 over 30 samples | | no figure, sample 1 stops | | thresholds, extracted core |
 
-Rows that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+The wake-up figure at slow_cold and the gain-mode sequence at typical were still being run when this table was written; their state is given in the closing record of the change and in `signoff/pending`. A first-cut run of the agc bench at typical on the schematic core missed no checkpoint. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints. The stage-1 transient stop behind most of them is described in the design notes.
+
+The drawn core measures 472 x 121 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
+
+![lna_core layout](doc/plots/lna_core_layout.png)
 
 ## 2 Set-up
 
-Sniffhold needs the machine image's ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `PDK_ROOT` and the sign-off command `signoff`. The set-up target installs the Debian and Python packages that the project uses (make, patch, numpy, scikit-rf, matplotlib and pytest). These two commands run the main job and the tests on a fresh machine:
+Sniffhold needs the machine image's ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `PDK_ROOT` and the sign-off command `signoff`. The set-up target installs the Debian and Python packages that the project uses (make, patch, numpy, scikit-rf, gdstk, matplotlib and pytest). These two commands run the main job and the tests on a fresh machine:
 
 ```
 make setup agc     # the agc bench of the whole macro at the typical corner
 make setup test    # the controller views and the pytest suite
 ```
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` runs CI.
+`make layout` draws the core into build/gds/lna_core.gds, `make signoff` runs the whole sign-off, `make crossings` runs the shortest benches at the crossing corners into doc/crossings.rst, and `bash .ci/run` runs CI.
 
 ## 3 Sign-off
 
@@ -77,7 +84,9 @@ The sources are arranged as follows.
 |---|---|
 | spice/ | one subcircuit a file: the leaf cells, the analog top `sniffhold_analog`, the tops `sniffhold` and `sniffhold_cosim`, and the controller's d_cosim view |
 | rtl/, synth/ | the SystemVerilog controller and `make rtl`, which builds its kit-cell netlist and gate netlist into build/rtl/ |
-| benches/ | the ngspice decks of the sign-off benches |
+| benches/ | the ngspice decks of the sign-off benches, and block decks in benches/blocks/ |
+| layout/ | the gdstk script that draws lna_core from the kit's PCells, and `make layout` |
+| crossings/ | the crossing corners of `make crossings` |
 | sniffhold/ | the measurement code that the benches run |
 | scripts/ | the sizing-table sweep of npn13G2 (`make tables`) and the set-up script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
