@@ -136,31 +136,31 @@ table, with the state of the circuit that is committed here.
      - The thresholds bench stopped on every sample at slow_cold with 'timestep too small' at the detector output, because the clamp and followers carried rfmode=1. The single 8u/1u clamp and follower gave 1.3 to 1.8 mV of offset, and the comparator 2.7 to 5 mV against 1.4 mV in all.
      - Plain model in the detector. The comparator gained rppd-loaded preamplifier stages ahead of a small hysteretic stage, with output-steered hysteresis current.
      - thresholds, 30 samples at slow_cold
-     - @S1@
+     - Partly fixed. The plain model is used, but the detector gives 2.36 mV over 32 seeds and the comparator and ladder 1.1 to 1.5 mV over 16 seeds (block runs at slow_cold), over the budget. Of two thresholds samples, one gave dev1 to dev3 under 0.25 dB and one stopped in the stage-1 HBTs near -12 dBm (S4). Open.
    * - S2
      - critical
      - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.
      - The replica is a device-for-device copy of the detector with the same hold cap, det and rep are held at vss in PD and released together, and the comparator's det and rep inputs are equal devices.
      - wakeup at every corner, stored modes 4, 1, 2 and 3, with det - rep printed at the end of blanking
-     - @S2@
+     - Fixed. Stored mode 4 wakes in mode 4, with settling of 70.7 ns at typical and 65.4 ns at fast_hot and det - rep of 1.3 mV or less at the end of blanking (wakeup bench, extracted core).
    * - S3
      - major
      - S22 was near -1 dB in band, since Lc2's loss resistance faced 50 ohm through a series DC block.
      - A 108 ohm rppd shunt at c2, Lc2 of 2.1 nH and a 0.54 pF series cap_cmim, a match with a Q near 1.
      - output_match (project row) at every corner
-     - @S3@
+     - Fixed. S22 is -22.3, -16.6 and -23.2 dB at typical, slow_cold and fast_hot (sparam, extracted core).
    * - S4
      - major
      - The agc run stopped at fast_hot near -8 dBm.
      - The device and cause are found with a stripped core bench (section 6 of the design notes).
      - function at every corner
-     - @S4@
+     - Open. The stop is in the stage-1 npn13G2 array and cascode at strong input (design notes 6.1), after three recorded groups of attempts. It also stops the flash bench at fast_hot and one thresholds sample.
    * - S5
      - major
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - @S5@
+     - Open. The CPU time of each slow bench is in the design notes (3.4, 3.5). The thresholds, agc, wakeup and flash benches are over their budgets, and the whole sign-off is several times 160 core-minutes.
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
@@ -172,16 +172,16 @@ table, with the state of the circuit that is committed here.
      - A lossless output match shows c2 about 490 ohm, and the hand estimate gave stage 2 only 0.33 V of Vce at slow_cold.
      - The resistive shunt of S3, and a bench that prints the Vce of Q1, the stage-2 units and both cascodes.
      - sparam (vce_min, project row stage_headroom)
-     - @S7@
+     - Fixed with the shunt of S3. The bench gives a least Vce of 0.414 V at slow_cold (stage-2 units), because the cascode's Vbe there is 0.86 V, not the 0.95 V of the estimate, so stage 2 was not resized.
    * - S8
      - minor
      - A match Q of 4.3 with the kit's 10% cap_cmim spread detunes S22 to -8 or -9 dB at the extremes.
      - The low-Q match of S3.
      - output_match at every corner and the crossings
-     - @S8@
+     - Fixed. S22 is -16.6 dB or better at the three corners and -16.5 dB or better at the five crossing corners (doc/crossings.rst).
    * - S9
      - major
      - A core-alone bench fed with fixed bias voltages loses temperature tracking and fails at slow_cold.
      - The core testbench feeds hbt_bias from bench currents and includes its schematic.
      - core_gain in signoff/lna_core.toml at every corner
-     - @S9@
+     - Fixed. core_gain is 21.7, 23.3 and 20.4 dB at typical, slow_cold and fast_hot (signoff/lna_core.toml, extracted core).
