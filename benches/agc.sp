@@ -75,6 +75,10 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 * long run takes ngspice's default reltol of 1e-3 in place of 1e-4.
 .option reltol=1e-3
 
+* Only the mode pins are kept, since the whole-macro vectors of this run
+* take several GB.
+.save v(mode0) v(mode1)
+
 .control
 set num_threads=1
 * batch mode would run a dot analysis a second time, so the transient is here
