@@ -298,7 +298,13 @@ bias the rest. PSP MOS dominate, and the 60-unit rppd ladder costs little. The
 preamplified comparators raised the device count from 26 to 45 MOS each, so a
 thresholds run now takes 450 to 590 s (about 17 minutes a sample with both
 runs, against 2.5), and a flash run about 415 s. The agc bound was raised to
-75 minutes a run for that reason. None of these benches meets its budget yet.
+75 minutes a run for that reason. On the extracted core the agc run at
+typical took 2160 s, with 92% of its 253,524 accepted points inside the 0.7 us
+of RF: 52 points a cycle on the slow part of the ramp and 85 to 123 on the
+strong holds, where the saturated stages switch hard. The 7.3 us without RF
+cost about 170 s. The agc deck now saves only the mode pins, which took
+ngspice's memory from about 4 GB to 133 MB. None of these benches meets its
+budget yet.
 
 4 Controller
 ============
@@ -363,7 +369,19 @@ fast_hot. Self-heating switched off on every HBT, as a diagnosis only, did not
 remove the stop, and only backward Euler (maxord 1) ran through, at five times
 the time points. The same stop ends the flash bench at fast_hot and at every
 crossing corner near -11 dBm, and one thresholds sample at slow_cold near
--12 dBm. This failure is open.
+-12 dBm.
+
+Temperature is the trigger. The stripped fast_hot ramp on the extracted core
+ran to its end with every HBT at 27 C and everything else at 85 C, and also
+at 85 C with self-heating off (selft=0) on every npn13G2 of the core and of
+hbt_bias, while self-heating off in either group alone still stopped. The
+extracted core can't carry an instance parameter of the schematic, so that
+cure is not taken, and the self-heating rise it would drop (2 K or less a
+device) is real. Junction limiters at c1 can't fit the window either: one
+must stay off at 0.35 V (c1 at T3) and limit by about 0.5 V, while a junction
+knee runs from 0.7 V at 85 C to 1.0 V at -40 C. The c1 tank has no amplitude
+limit, so at -8 dBm the stage-1 cascode sees up to 2.5 V of Vce at typical,
+beyond the model's 1.6 V. This failure is open.
 
 6.2 MODE code in passing
 ------------------------
