@@ -284,7 +284,9 @@ rest lay around clock edges, about 20 an edge. Saving only the measured
 vectors cut the run to 613 s and its memory from 1.8 GB to 130 MB, and the
 burst was cut to two clock cycles, since mode 1 was taken 55 ns after the
 burst in both versions. With the preamplified comparators the runs took 375 s
-at typical and 443 s at fast_hot, against a budget of 360 s.
+at typical, 682 s at slow_cold and 443 s at fast_hot, against a budget of
+360 s, and the bench is bounded at 25 minutes so that a loaded machine does
+not time it out.
 
 3.5 Run time of the agc, thresholds and flash benches
 -----------------------------------------------------
@@ -298,7 +300,7 @@ bias the rest. PSP MOS dominate, and the 60-unit rppd ladder costs little. The
 preamplified comparators raised the device count from 26 to 45 MOS each, so a
 thresholds run now takes 450 to 590 s (about 17 minutes a sample with both
 runs, against 2.5), and a flash run about 415 s. The agc bound was raised to
-75 minutes a run for that reason. On the extracted core the agc run at
+90 minutes a run for that reason. On the extracted core the agc run at
 typical took 2160 s, with 92% of its 253,524 accepted points inside the 0.7 us
 of RF: 52 points a cycle on the slow part of the ramp and 85 to 123 on the
 strong holds, where the saturated stages switch hard. The 7.3 us without RF

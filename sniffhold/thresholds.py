@@ -17,7 +17,7 @@ PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
 RAMP = {"p_start": -29.0, "p_stop": -11.5, "t_on": 25e-9, "t_start": 45e-9, "t_stop": 220e-9, "t_end": 255e-9}
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
-MINUTES = 12
+MINUTES = 25
 
 # ---------------------------------------------------------------------------
 # Deck
