@@ -298,8 +298,9 @@ profile of the analog top at strong RF gave 1.8 ms an iteration, of which the
 comparators and ladder took 0.6 ms, the detector 0.45 ms and the RF core and
 bias the rest. PSP MOS dominate, and the 60-unit rppd ladder costs little. The
 preamplified comparators raised the device count from 26 to 45 MOS each, so a
-thresholds run now takes 450 to 590 s (about 17 minutes a sample with both
-runs, against 2.5), and a flash run about 415 s. The agc bound was raised to
+thresholds run took 450 to 590 s (about 17 minutes a sample with both runs,
+against 2.5), and a flash run about 415 s. With the ramp of note 5.1 a
+thresholds run takes 312 to 420 s, about 12 minutes a sample. The agc bound was raised to
 90 minutes a run for that reason. On the extracted core the agc run at
 typical took 2160 s, with 92% of its 253,524 accepted points inside the 0.7 us
 of RF: 52 points a cycle on the slow part of the ramp and 85 to 123 on the
@@ -336,16 +337,22 @@ loop.
 ------------------------------
 
 The first narrowed ramp of the thresholds bench started at -29 dBm, and in
-some slow_cold seeds of the first-cut comparator (offset 3.8 to 5.1 mV) comparator
-1 was already set before the ramp rose, so the bench stopped with no figure.
-The ramp then started at -33 dBm. With the replica detector and the
-preamplified comparator, two samples put T1 at -23.9 and -23.7 dBm of ramp
-level against -23.8 dBm without mismatch, so the ramp starts at -29 dBm again,
-after 25 ns without signal that give the detector's no-signal level, and rises
-at 100 dB/us to -11.5 dBm. The trip levels lie a few dB above the static ones,
-because the detector and comparator lag the ramp. The deviations compare two
-runs of the same ramp, so the lag is common to both, and the comparison with
-static levels on three samples is not run yet.
+some slow_cold seeds of the first-cut comparator (offset 3.8 to 5.1 mV)
+comparator 1 was already set before the ramp rose, so the bench stopped with
+no figure. The ramp then started at -33 dBm and rose to -11 dBm. With the
+replica detector and the preamplified comparator, two samples put T1 at -23.9
+and -23.7 dBm of ramp level against -23.8 dBm without mismatch, and T3 at
+-17.3 dBm. One sample then stopped in the stage-1 HBTs near -12 dBm (note
+6.1), and each sample cost about 21 minutes, so the sign-off run queued the
+agc runs behind 30 samples and would not end within CI's two hours. The ramp
+now starts at -28 dBm, after 25 ns without signal that give the detector's
+no-signal level, and rises at 100 dB/us to -14 dBm, 3 dB past the highest
+trip level. The bench measures thresholds. The strong-input stop stays open
+in the function and flash_order rows, whose ramps keep their -8 and -11 dBm
+ends. The trip levels lie a few dB above the static ones, because the detector
+and comparator lag the ramp. The deviations compare two runs of the same
+ramp, so the lag is common to both, and the comparison with static levels on
+three samples is not run yet.
 
 6 Gain loop
 ===========

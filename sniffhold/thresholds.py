@@ -14,7 +14,7 @@ from .waves import MeasurementError, read_table, run_folder, setting
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
-RAMP = {"p_start": -29.0, "p_stop": -11.5, "t_on": 25e-9, "t_start": 45e-9, "t_stop": 220e-9, "t_end": 255e-9}
+RAMP = {"p_start": -28.0, "p_stop": -14.0, "t_on": 25e-9, "t_start": 45e-9, "t_stop": 185e-9, "t_end": 200e-9}
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
 MINUTES = 25

@@ -35,7 +35,7 @@ The figures below come from runs of the committed circuits with `signoff sim sig
 | Gain-mode sequence, checkpoints missed | 0 | 0 of 15 (see below) | | no figure, the run stops | agc |
 | Active power, mode 4 (mW) | at most 16 | 14.5 | | | power, extracted core |
 | Power-down current (uA) | below 10 (stretch) | | | 6.9 | pdcurrent, extracted core |
-| Threshold deviation, worst of samples (dB) | at most 1 over 30 samples | | no figure, sample 1 stops | | thresholds, extracted core |
+| Threshold deviation T1, T2, T3, worst of 2 samples (dB) | at most 1 over 30 samples | | 0.14, 0.21, 0.04 | | thresholds --samples 2, extracted core |
 
 The gain-mode sequence at typical comes from an agc run on the extracted core with the first-cut detector and comparators, which missed no checkpoint with mode steps at -15.8, -20.8 and -23.8 dBm of ramp level. The agc run of the committed circuits at typical is made by the sign-off run of CI. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints. The stage-1 transient stop behind most of them is described in the design notes.
 
