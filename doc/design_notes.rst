@@ -138,8 +138,9 @@ detector's block run with a 170 mV step at c1 and the wakeup bench with its
 
 The first replica used wide single-finger PMOS (32 um and 96 um) where the
 main detector used 8 um units, and det - rep read 34 mV with no signal. The
-replica now repeats the unit instances of the main detector at four times the
-count, and det - rep is below 0.1 mV at all three corners.
+replica was then built from the detector's own unit instances, at four times
+the count. That replica failed after PD release (note 2.7) and was replaced by
+a device-for-device copy of the detector.
 
 2.3 Tail headroom at slow_cold
 ------------------------------
@@ -152,17 +153,19 @@ sets the no-signal level near 0.1 V at slow_cold.
 ----------------------------------
 
 A cross-coupled to diode load ratio of 1.5 latched the comparator for good. The
-ratio is 0.5, which leaves about 6 mV of hysteresis (under 0.5 dB at the input,
-against about 1 dB planned).
+ratio is 0.5. In the first-cut comparator that left about 6 mV of hysteresis;
+the present comparator sets its 10 to 15 mV of hysteresis with an
+output-steered current (note 2.10).
 
 2.5 Slow detector
 -----------------
 
 Attack took 89 ns and release 328 ns, because three large comparator gates
 (about 0.4 pF each) loaded the hold node and the 16 um loads were slow. The
-comparator inputs are 3u/6u, the loads 8 um long and the discharge 2 uA. A
-step to 168 mV at c1 then reaches 90% in 30 ns, and flash0 falls 262 ns after
-a 730 mV input stops.
+first-cut comparator inputs became 3u/6u and the discharge 2 uA, and a step to
+168 mV at c1 then reached 90% in 30 ns. The present comparator's det input is
+8u/4u, and the present detector reaches 90% of a 170 mV step in 38 to 48 ns
+(detector transfer block deck).
 
 2.6 Power-down leakage of the chargers
 --------------------------------------
