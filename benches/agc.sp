@@ -13,20 +13,20 @@ Sniffhold agc bench
 .param t_clock   = 25n
 .param t_reset   = 110n
 .param t_ramp0   = 0.45u
-.param t_ramp1   = 0.50u
-.param t_ramp2   = 0.95u
-.param t_ramp3   = 1.00u
+.param t_ramp1   = 0.47u
+.param t_ramp2   = 0.92u
+.param t_ramp3   = 0.95u
 .param p_ramp0   = -45
 .param p_ramp1   = -32
 .param p_ramp2   = -14
 .param p_ramp3   = -8
-.param t_strong1 = 1.05u
-.param t_pd0     = 1.3u
-.param t_pd1     = 1.6u
-.param t_gap1    = 1.95u
+.param t_strong1 = 0.97u
+.param t_pd0     = 1.2u
+.param t_pd1     = 1.5u
+.param t_gap1    = 1.85u
 .param p_return  = -12
-.param t_quiet   = 2.05u
-.param t_stop    = 7.85u
+.param t_quiet   = 1.9u
+.param t_stop    = 7.7u
 .param t_edge    = 2n
 .param f_rf      = 5.2g
 
@@ -54,8 +54,11 @@ rpd    pds    pd     100
 * RF source and load
 * ---------------------------------------------------------------------------
 * The ramp is linear in dBm and slowest (40 dB/us) from -32 to -14 dBm, where
-* the thresholds lie. 0.6325 V is the EMF whose available power into 50 ohm
-* is 0 dBm.
+* the thresholds lie, so that each mode holds for two clock cycles or more
+* where two thresholds lie 2.5 dB apart. The RF time points cost nearly the
+* whole run, so the steps below -32 dBm and above -14 dBm are short, the
+* -8 dBm end is held for 20 ns and the -12 dBm return for two clock cycles.
+* 0.6325 V is the EMF whose available power into 50 ohm is 0 dBm.
 vlevel level  0  pwl(0 {p_ramp0} {t_ramp0} {p_ramp0} {t_ramp1} {p_ramp1} {t_ramp2} {p_ramp2}
 +                    {t_ramp3} {p_ramp3} {t_gap1} {p_ramp3} {t_gap1+t_edge} {p_return})
 vgate  gate   0  pwl(0 0 {t_ramp0} 0 {t_ramp0+t_edge} 1 {t_strong1} 1 {t_strong1+t_edge} 0
@@ -83,7 +86,7 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 set num_threads=1
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop
-tran 10p 7.85u 0 1n
+tran 10p 7.7u 0 1n
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -7,14 +7,16 @@ Sniffhold flash order bench
 * ---------------------------------------------------------------------------
 * Ramp
 * ---------------------------------------------------------------------------
-* No signal first, then the ramp, linear in dBm at 275 dB/us, then a hold at
-* -11 dBm. The detector and comparators lag a ramp this fast by several dB,
-* so the printed levels are not thresholds. Only their order is judged.
+* No signal first, then a ramp linear in dBm at 150 dB/us from -30 dBm,
+* below T1 at every corner, towards -11 dBm. The detector and comparators
+* lag a ramp this fast by about 2 dB, so the printed levels are not
+* thresholds; only the order is judged. The run stops once the third
+* comparator is set, since nothing after it is measured.
 .param t_on    = 10n
 .param t_start = 20n
-.param t_stop  = 100n
-.param t_end   = 180n
-.param p_start = -33
+.param t_stop  = 146.67n
+.param t_end   = 160n
+.param p_start = -30
 .param p_stop  = -11
 .param f_rf    = 5.2g
 .param emf0    = 0.632456
@@ -47,20 +49,28 @@ xnext1 next1 flash1 vdd 0  sg13g2_buf_1
 xnext2 next2 flash2 vdd 0  sg13g2_buf_1
 
 .save v(flash0) v(flash1) v(flash2) v(half)
-.tran 10p {t_end} 0 1n
 
-* The RF ramp is costly, so the transient takes ngspice's default reltol
-* to -11 dBm, as the thresholds bench does.
+* The RF ramp is costly, so the transient takes ngspice's default reltol,
+* as the thresholds bench does.
 .option reltol=1e-3
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
-.meas tran trip1_s    when v(flash0)=v(half) rise=1
-.meas tran trip2_s    when v(flash1)=v(half) rise=1
-.meas tran trip3_s    when v(flash2)=v(half) rise=1
-.meas tran order_errors param='(trip2_s > trip1_s ? 0 : 1) + (trip3_s > trip2_s ? 0 : 1)'
-.meas tran ramp1_dbm   param='min(p_stop, p_start + rate * (trip1_s - t_start))'
-.meas tran ramp2_dbm   param='min(p_stop, p_start + rate * (trip2_s - t_start))'
-.meas tran ramp3_dbm   param='min(p_stop, p_start + rate * (trip3_s - t_start))'
+* An order error is a comparator set no later than the one below it. The
+* stop level lies above the output's half swing at the lowest VDD.
+.control
+set num_threads=1
+stop when v(flash2) > 1.0
+tran 10p 160n 0 1n
+rusage all
+meas tran trip1_s when v(flash0)=v(half) rise=1
+meas tran trip2_s when v(flash1)=v(half) rise=1
+meas tran trip3_s when v(flash2)=v(half) rise=1
+let order_errors = (trip2_s le trip1_s) + (trip3_s le trip2_s)
+let ramp1_dbm = -30 + 150e6 * (trip1_s - 20e-9)
+let ramp2_dbm = -30 + 150e6 * (trip2_s - 20e-9)
+let ramp3_dbm = -30 + 150e6 * (trip3_s - 20e-9)
+print order_errors ramp1_dbm ramp2_dbm ramp3_dbm
+.endc
 .end

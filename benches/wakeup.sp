@@ -13,16 +13,16 @@ Sniffhold wakeup bench
 * sniffhold.wakeup reads the t_down_m and t_up_m pairs and the clock. Each
 * climb ends about 1.83 us after its wake, so the next PD comes 2.1 us after
 * it. The run holds an RF burst, so the controller runs in Icarus.
-* The burst is two clock cycles long, because its RF time points cost most
-* of the run. At -12 dBm det reaches about 0.8 V, and mode 1 is taken only
-* after the burst, while det falls back.
+* The burst is one clock cycle long, because its RF time points cost most
+* of the run. At -12 dBm det rises far past T3 within it, and mode 1 is
+* taken after the burst, while det falls back.
 .param t_clock   = 25n
 .param t_edge    = 5n
 .param t_reset   = 110n
 .param t_down_m4 = 0.5u
 .param t_up_m4   = 0.9u
 .param t_burst0  = 1.6u
-.param t_burst1  = 1.65u
+.param t_burst1  = 1.625u
 .param t_down_m1 = 2.05u
 .param t_up_m1   = 2.45u
 .param t_down_m2 = 4.55u

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # thresholds.py  input-referred mode thresholds under mismatch
 # ---------------------------------------------------------------------------
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -14,10 +17,31 @@ from .waves import MeasurementError, read_table, run_folder, setting
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
-RAMP = {"p_start": -28.0, "p_stop": -14.0, "t_on": 25e-9, "t_start": 45e-9, "t_stop": 185e-9, "t_end": 200e-9}
+
+
+def ramp_schedule(rate_db_per_us, p_start=-27.0):
+    """No signal until t_on, the first level until t_start, then the ramp at this rate; 15 ns more at its end.
+
+    The sign-off ramp runs from -27 dBm, below the trip levels of every
+    sample at slow_cold on this ramp, to -14 dBm, past the highest T3 with
+    the ramp's lag."""
+    p_stop, t_start = -14.0, 45e-9
+    t_stop = t_start + (p_stop - p_start) / rate_db_per_us * 1e-6
+    return {"p_start": p_start, "p_stop": p_stop, "t_on": 25e-9, "t_start": t_start, "t_stop": t_stop,
+            "t_end": t_stop + 15e-9}
+
+
+# Sign-off ramps at 100 dB/us from -27 dBm. THRESHOLDS_RATE_DB_US and
+# THRESHOLDS_START_DBM set a slower, longer ramp for the comparison with
+# near-static levels in the design notes, run outside sign-off; every run
+# prints the ramp that it used.
+RATE_DB_PER_US = float(os.environ.get("THRESHOLDS_RATE_DB_US", "100"))
+START_DBM = float(os.environ.get("THRESHOLDS_START_DBM", "-27"))
+RAMP = ramp_schedule(RATE_DB_PER_US, START_DBM)
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
-MINUTES = 25
+# time bound of one ngspice run, longer for a slower ramp
+MINUTES = 25 * max(1.0, (RAMP["t_end"] - RAMP["t_start"]) / 145e-9)
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -62,6 +86,8 @@ set num_threads=1
 ac lin 1 {f_rf} {f_rf}
 let s1gain_db = db(v(xdut.c1))
 print s1gain_db
+* nothing is measured after the third comparator has tripped
+stop when v(flash2) > {v_stop}
 tran 10p {t_end} 0 1n
 rusage all
 set wr_singlescale
@@ -121,7 +147,8 @@ def simulate(folder, label, header, netlist, root):
     table = f"{label}.dat"
     (folder / f"{label}.header.spice").write_text(header)
     values = dict(RAMP, label=label, header=folder / f"{label}.header.spice", netlist=netlist, root=root,
-                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES))
+                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES),
+                  v_stop=0.9 * setting("SIGNOFF_VDD"))
     (folder / f"{label}.sp").write_text(DECK.format(**values))
     with open(folder / f"{label}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -143,6 +170,45 @@ def simulate(folder, label, header, netlist, root):
     return [float(ramp_level(when)) for when in trips], float(gain[1]), swing, change, run_cost(text)
 
 
+def plain_header(header):
+    """The mismatch-free header, the same for every sample of a corner: no seed, no sample label."""
+    lines = mismatch_free(header).split("\n")
+    lines = [line for line in lines if not line.startswith("*")]
+    return "\n".join(re.sub(r"(?i)\bseed=\d+", "seed=1", line) for line in lines)
+
+
+def shared_nominal(folder, header, netlist, root, simulate=simulate):
+    """The mismatch-free run, made once for all samples of one sign-off run and corner.
+
+    Every sample of a corner runs the same deck without mismatch, so the first
+    sample to get here runs it in a folder beside the sample folders, keyed by
+    the deck's inputs, and the others read its result. A failed run is
+    recorded, so that every sample fails with it. Returns (result, ran here)."""
+    plain = plain_header(header)
+    cells = Path(netlist).read_text()
+    parts = [DECK, json.dumps(RAMP), plain, cells, (root / "spice" / "sniffhold_analog.spice").read_text(),
+             os.environ.get("SIGNOFF_VDD", "")]
+    key = hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
+    home = folder.parent / f"nominal-{key}"
+    home.mkdir(exist_ok=True)
+    with open(home / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = home / "result.json"
+        if record.exists():
+            result = json.loads(record.read_text())
+            if "error" in result:
+                raise MeasurementError(f"the shared mismatch-free run failed: {result['error']}")
+            return result["run"], False
+        (home / "cells.spice").write_text(cells)
+        try:
+            run = simulate(home, "nominal", plain, home / "cells.spice", root)
+        except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+            record.write_text(json.dumps({"error": str(error)}))
+            raise
+        record.write_text(json.dumps({"run": run}))
+        return run, True
+
+
 def main():
     try:
         folder = run_folder()
@@ -152,7 +218,7 @@ def main():
         header = Path(os.environ.get("SIGNOFF_HEADER", "")).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
         sampled = simulate(folder, "sampled", header, netlist, root)
-        nominal = simulate(folder, "nominal", mismatch_free(header), netlist, root)
+        nominal, ran_here = shared_nominal(folder, header, netlist, root)
     except (MeasurementError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
@@ -167,6 +233,9 @@ def main():
     for label, run in (("sampled", sampled), ("nominal", nominal)):
         print(f"{label}_cpu_s = {run[4][0]:.1f}")
         print(f"{label}_points = {run[4][1]}")
+    print(f"nominal_ran_here = {int(ran_here)}")
+    print(f"ramp_db_per_us = {RATE_DB_PER_US:g}")
+    print(f"ramp_start_dbm = {START_DBM:g}")
     return 0
 
 

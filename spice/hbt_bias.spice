@@ -13,42 +13,42 @@
 * of the array at the 4:1 current ratio.
 xmp1d   ibs1   ibs1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8    $ 50 uA in
 xmp1o   ref1   ibs1   vcc    vcc    sg13_hv_pmos w=800u l=0.45u ng=160  $ 1.0 mA out, 20:1
-xqr1_00 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_01 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_02 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_03 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_04 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_05 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_06 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_07 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_08 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_09 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_10 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_11 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_12 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_13 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_14 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_15 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_16 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_17 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_18 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_19 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_20 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_21 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_22 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_23 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_24 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_25 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_26 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_27 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_28 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_29 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_30 ref1   rbase1 remit1 vss    npn13G2 Nx=1
-xqr1_31 ref1   rbase1 remit1 vss    npn13G2 Nx=1
+xqr1_00 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_01 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_02 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_03 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_04 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_05 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_06 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_07 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_08 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_09 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_10 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_11 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_12 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_13 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_14 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_15 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_16 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_17 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_18 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_19 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_20 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_21 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_22 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_23 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_24 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_25 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_26 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_27 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_28 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_29 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_30 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
+xqr1_31 ref1   rbase1 remit1 vss    npn13G2 Nx=1   $ 1 of 32, 31 uA; the array's ratio needs 32 draws
 xrbr1   ref1   rbase1 vss    rppd w=1u  l=27.42u b=0   $ 7.2 kohm, 4 x feed
 xrdeg1  remit1 vss    vss    rppd w=10u l=0.65u  b=0   $ 24 ohm, 24 mV at 1 mA
 xcref1  ref1   vss    cap_cmim w=25.82u l=25.82u      $ 1 pF
-xmn1    ref1   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+xmn1    ref1   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1   $ PD pull-down of ref1, minimum width
 
 * ---------------------------------------------------------------------------
 * Stage 2 leg references
@@ -58,36 +58,36 @@ xmn1    ref1   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 * resistor is ten times a unit's feed resistor. A leg whose pin carries no
 * current leaves its units off.
 * base unit, 20 uA in, 4:1
-xmpsd   ibs2   ibs2   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8
-xmpso   refs   ibs2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrs    refs   rbs    res    vss    npn13G2 Nx=1
+xmpsd   ibs2   ibs2   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8   $ 20 uA diode, 5u fingers as the output's
+xmpso   refs   ibs2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32   $ 80 uA out, 4:1 of the diode's fingers
+xqrs    refs   rbs    res    vss    npn13G2 Nx=1   $ one Nx=1 reference at 80 uA
 xrbrs   refs   rbs    vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
 xrrs    res    vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
 xcrs    refs   vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmns    refs   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+xmns    refs   pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1   $ PD pull-down of refs, minimum width
 * leg 1, 20 uA in, 4:1
-xmpl1d  ibl1   ibl1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8
-xmpl1o  refl1  ibl1   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrl1   refl1  rbl1   rel1   vss    npn13G2 Nx=1
+xmpl1d  ibl1   ibl1   vcc    vcc    sg13_hv_pmos w=40u  l=0.45u ng=8   $ 20 uA diode, 5u fingers as the output's
+xmpl1o  refl1  ibl1   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32   $ 80 uA out, 4:1 of the diode's fingers
+xqrl1   refl1  rbl1   rel1   vss    npn13G2 Nx=1   $ one Nx=1 reference at 80 uA
 xrbrl1  refl1  rbl1   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
 xrrl1   rel1   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
 xcrl1   refl1  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmnl1   refl1  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+xmnl1   refl1  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1   $ PD pull-down of refl1, minimum width
 * leg 2, 40 uA in, 2:1
-xmpl2d  ibl2   ibl2   vcc    vcc    sg13_hv_pmos w=80u  l=0.45u ng=16
-xmpl2o  refl2  ibl2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrl2   refl2  rbl2   rel2   vss    npn13G2 Nx=1
+xmpl2d  ibl2   ibl2   vcc    vcc    sg13_hv_pmos w=80u  l=0.45u ng=16   $ 40 uA diode, 5u fingers as the output's
+xmpl2o  refl2  ibl2   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32   $ 80 uA out, 2:1 of the diode's fingers
+xqrl2   refl2  rbl2   rel2   vss    npn13G2 Nx=1   $ one Nx=1 reference at 80 uA
 xrbrl2  refl2  rbl2   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
 xrrl2   rel2   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
 xcrl2   refl2  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmnl2   refl2  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+xmnl2   refl2  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1   $ PD pull-down of refl2, minimum width
 * leg 4, 80 uA in, 1:1
-xmpl4d  ibl4   ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xmpl4o  refl4  ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32
-xqrl4   refl4  rbl4   rel4   vss    npn13G2 Nx=1
+xmpl4d  ibl4   ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32   $ 80 uA diode, 5u fingers as the output's
+xmpl4o  refl4  ibl4   vcc    vcc    sg13_hv_pmos w=160u l=0.45u ng=32   $ 80 uA out, 1:1
+xqrl4   refl4  rbl4   rel4   vss    npn13G2 Nx=1   $ one Nx=1 reference at 80 uA
 xrbrl4  refl4  rbl4   vss    rppd w=1u  l=153.58u b=0  $ 40 kohm
 xrrl4   rel4   vss    vss    rppd w=1u  l=4.54u  b=0   $ 1.25 kohm
 xcrl4   refl4  vss    cap_cmim w=18.26u l=18.26u      $ 0.5 pF
-xmnl4   refl4  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+xmnl4   refl4  pd     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1   $ PD pull-down of refl4, minimum width
 
 .ends hbt_bias

@@ -36,11 +36,12 @@ def test_patch_swaps_taps_of_comparators_1_and_2(tmp_path):
 
 def test_order_errors_formula_counts_both_swaps():
     deck = (ROOT / "benches" / "flash.sp").read_text()
-    formula = re.search(r"(?m)^\.meas tran order_errors\s+param='(.*)'", deck)[1]
-    python = re.sub(r"\((\w+) > (\w+) \? 0 : 1\)", r"(0 if \1 > \2 else 1)", formula)
+    formula = re.search(r"(?m)^let order_errors = (.*)$", deck)[1]
+    python = formula.replace(" le ", " <= ")
     def errors(first, second, third):
         return eval(python, {}, {"trip1_s": first, "trip2_s": second, "trip3_s": third})
     assert errors(1e-7, 2e-7, 3e-7) == 0
     assert errors(2e-7, 1e-7, 3e-7) == 1
     assert errors(1e-7, 3e-7, 2e-7) == 1
     assert errors(3e-7, 2e-7, 1e-7) == 2
+    assert errors(1e-7, 1e-7, 3e-7) == 1

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_thresholds.py  trip levels and headers of the thresholds bench
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -81,3 +83,65 @@ def test_run_cost_missing_fails():
         thresholds.run_cost(RUSAGE.splitlines()[0])
     with pytest.raises(MeasurementError):
         thresholds.run_cost(RUSAGE.splitlines()[2])
+
+
+def test_ramp_schedule_rate():
+    fast, slow = thresholds.ramp_schedule(100), thresholds.ramp_schedule(10)
+    assert fast["t_stop"] - fast["t_start"] == pytest.approx(130e-9)
+    assert slow["t_stop"] - slow["t_start"] == pytest.approx(1300e-9)
+    assert thresholds.ramp_level(fast["t_start"] + 10e-9, fast) == pytest.approx(-26.0)
+
+
+def test_plain_header_is_the_same_for_every_sample():
+    other = HEADER.replace("sample 3", "sample 17").replace("seed=3", "seed=17")
+    assert thresholds.plain_header(HEADER) == thresholds.plain_header(other)
+    assert "seed=1 " in thresholds.plain_header(HEADER) and "sample" not in thresholds.plain_header(HEADER)
+    assert "_mismatch" not in thresholds.plain_header(HEADER)
+
+
+def shared_setup(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "sniffhold_analog.spice").write_text("* analog top\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    folders = [tmp_path / "runs" / f"slow_cold_sample_{index}" for index in (1, 2)]
+    for folder in folders:
+        folder.mkdir(parents=True)
+    return folders
+
+
+def test_shared_nominal_runs_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    folders = shared_setup(tmp_path)
+    calls = []
+    def fake(folder, label, header, netlist, root):
+        calls.append(folder)
+        assert "_mismatch" not in header and Path(netlist).read_text() == "* cells\n"
+        return [[-22.0, -19.5, -16.0], 15.6, 0.29, 0.21, [120.0, 17000]]
+    first = thresholds.shared_nominal(folders[0], HEADER, tmp_path / "cells.spice", tmp_path, simulate=fake)
+    second = thresholds.shared_nominal(folders[1], HEADER.replace("seed=3", "seed=4"), tmp_path / "cells.spice",
+                                       tmp_path, simulate=fake)
+    assert first == ([[-22.0, -19.5, -16.0], 15.6, 0.29, 0.21, [120.0, 17000]], True)
+    assert second == (first[0], False) and len(calls) == 1
+
+
+def test_shared_nominal_failure_fails_every_sample(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    folders = shared_setup(tmp_path)
+    def broken(folder, label, header, netlist, root):
+        raise MeasurementError("timestep too small")
+    for folder in folders:
+        with pytest.raises(MeasurementError):
+            thresholds.shared_nominal(folder, HEADER, tmp_path / "cells.spice", tmp_path, simulate=broken)
+
+
+def test_shared_nominal_depends_on_the_cells(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    folders = shared_setup(tmp_path)
+    calls = []
+    def fake(folder, label, header, netlist, root):
+        calls.append(Path(netlist).read_text())
+        return [[-22.0, -19.5, -16.0], 15.6, 0.29, 0.21, [120.0, 17000]]
+    thresholds.shared_nominal(folders[0], HEADER, tmp_path / "cells.spice", tmp_path, simulate=fake)
+    (tmp_path / "cells.spice").write_text("* other cells\n")
+    thresholds.shared_nominal(folders[1], HEADER, tmp_path / "cells.spice", tmp_path, simulate=fake)
+    assert calls == ["* cells\n", "* other cells\n"]
