@@ -10,7 +10,7 @@ Sniffhold power-down current bench
 .param t_reset = 110n
 .param t_down  = 0.2u
 .param t_from  = 0.5u
-.param t_to    = 0.8u
+.param t_to    = 0.65u
 
 * supplies and references
 vvcc   vcc    0      {vcc}

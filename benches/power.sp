@@ -8,8 +8,8 @@ Sniffhold power bench
 
 .param t_clock = 25n
 .param t_reset = 110n
-.param t_from  = 0.45u
-.param t_to    = 0.75u
+.param t_from  = 0.3u
+.param t_to    = 0.45u
 
 * supplies and references
 vvcc   vcc    0      {vcc}

@@ -348,14 +348,14 @@ and -23.7 dBm of ramp level against -23.8 dBm without mismatch, and T3 at
 -17.3 dBm. One sample then stopped in the stage-1 HBTs near -12 dBm (note
 6.1), and each sample cost about 21 minutes, so the sign-off run queued the
 agc runs behind 30 samples and would not end within CI's two hours. The ramp
-now starts at -28 dBm, after 25 ns without signal that give the detector's
-no-signal level, and rises at 100 dB/us to -14 dBm, 3 dB past the highest
-trip level. The bench measures thresholds. The strong-input stop stays open
-in the function and flash_order rows, whose ramps keep their -8 and -11 dBm
-ends. The trip levels lie a few dB above the static ones, because the detector
-and comparator lag the ramp. The deviations compare two runs of the same
-ramp, so the lag is common to both, and the comparison with static levels on
-three samples is not run yet.
+then started at -28 dBm, after 25 ns without signal that give the detector's
+no-signal level, and rose at 100 dB/us to -14 dBm, 3 dB past the highest
+trip level. It now starts at -27 dBm and the run stops once the third
+comparator is set (note 3.6). The strong-input stop stays open in the
+function row, whose ramp keeps its -8 dBm end. The trip levels lie above the
+static ones, because the detector and comparator lag the ramp (note 5.2).
+The deviations compare two runs of the same ramp, so the lag is common to
+both.
 
 6 Gain loop
 ===========
@@ -394,6 +394,17 @@ must stay off at 0.35 V (c1 at T3) and limit by about 0.5 V, while a junction
 knee runs from 0.7 V at 85 C to 1.0 V at -40 C. The c1 tank has no amplitude
 limit, so at -8 dBm the stage-1 cascode sees up to 2.5 V of Vce at typical,
 beyond the model's 1.6 V. This failure is open.
+
+The stop lies on a numerical edge that small changes move. With the flash
+bench's 150 dB/us ramp (note 3.6) the run at fast_hot stops at 121 ns, near
+-14.8 dBm of ramp level, in the same cascode. When the detector's parallel
+fingers were drawn as multi-finger instances (note 3.6), the wakeup run at
+fast_hot stopped 6 ns into its -12 dBm burst in the same cascode (x34 of the
+extracted core), with c1 swinging from 0.90 to 2.4 V against a cascode
+emitter of 0.84 V, so the cascode saturates in every RF trough. The same
+bench with the detector's separate instances, the other blocks unchanged,
+ran through and settled in 65.4 ns, so the detector keeps its separate
+instances.
 
 6.2 MODE code in passing
 ------------------------
