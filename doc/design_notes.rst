@@ -312,6 +312,82 @@ cost about 170 s. The agc deck now saves only the mode pins, which took
 ngspice's memory from about 4 GB to 133 MB. None of these benches meets its
 budget yet.
 
+3.6 Run time against the budget
+-------------------------------
+
+The budget is 160 core-minutes for the whole sign-off (note 3.5 gives the
+earlier costs). Profiles of a thresholds run at slow_cold (80 ns of it, on
+one core) gave 4.1 Newton iterations a time point and 40% of the points
+rejected by the truncation error, not by Newton failures: itl4 of 40 left
+every count unchanged, abstol and vntol made no difference, and trap saved
+24% of the iterations but is not taken, since gear carried the strong RF
+where trap stopped (kit notes). Device evaluation took 80% of the time. Four
+changes were made.
+
+- bias_mirror, comparator and ref_ladder draw each group of parallel MOS
+  fingers as one multi-finger instance and each ladder segment as one
+  rppd. The kit draws a MOS offset with a spread of 1/sqrt(m W L) and an
+  rppd sheet-resistance error with 1/sqrt(m W L), so one instance of the
+  summed area draws the spread of its separate units; each ladder segment's
+  length keeps its tap at the exact unit fraction (ref_ladder gives the
+  sums). The same 80 ns took 43 s against 56 s, with the same iteration
+  count. The detector keeps its separate instances (note 6.1).
+- The thresholds bench runs the mismatch-free run once for all samples of
+  a corner, in a folder beside the sample folders keyed by the deck's
+  inputs, and every run stops once the third comparator is set.
+- The agc ramp keeps 40 dB/us from -32 to -14 dBm, since two thresholds lie
+  2.5 dB apart and each mode must hold for two cycles, and its other RF
+  steps were shortened (570 ns of RF against 700 ns). The wakeup burst is one
+  clock cycle, the flash ramp 150 dB/us with a stop after the third trip, and
+  the power and power-down benches average over six cycles.
+- A run without RF costs little: the first 0.44 us of the agc bench (reset,
+  clock and controller) took 8.4 s.
+
+The following table gives ngspice's analysis time of each run in the
+in-session sign-off run of commit ee45484, on 8 cores with three more ngspice
+runs beside it. Eleven runs shared eight cores, so these times lie above the
+CPU times (a thresholds run alone took 130 s, and the times add up to more
+than the run's CPU time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - thresholds, each of 30 samples, and the shared mismatch-free run
+     - 150 s a sample
+     -
+     - 199 to 277 s a sample, 137 s shared
+     -
+   * - agc
+     - 720 s
+     - 1396 s
+     - 1794 s
+     - 984 s, stopped at -10.8 dBm (note 6.1)
+   * - wakeup
+     - 360 s
+     - 352 s
+     - 399 s
+     - 367 s
+   * - flash
+     -
+     - 210 s
+     - 236 s
+     - 142 s, stopped at -14.8 dBm (note 6.1)
+   * - power, pdcurrent (before the six-cycle windows)
+     - 120 s each
+     - 250 s
+     -
+     - 255 s
+
+The six-cycle windows took power to 100 s and pdcurrent to 120 s (signoff sim
+of both). The whole run took 186.9 minutes of user and system time (49.9 minutes on
+the clock), against 160 core-minutes, and ended OPEN with the failures of the
+pending list.
+
 4 Controller
 ============
 
@@ -357,6 +433,52 @@ static ones, because the detector and comparator lag the ramp (note 5.2).
 The deviations compare two runs of the same ramp, so the lag is common to
 both.
 
+5.2 Ramp levels against static levels
+-------------------------------------
+
+The static levels were approached with a 10 dB/us ramp from -40 dBm on
+samples 1 to 3 at slow_cold (`THRESHOLDS_RATE_DB_US=10
+THRESHOLDS_START_DBM=-40 signoff sim signoff/sniffhold.toml thresholds
+--corner slow_cold --samples 3`, on commit ee45484). A first try from -27 dBm
+found det - rep past tap1 - ref and tap2 - ref as soon as the RF started,
+with rep lifted by about 70 mV for some 40 ns while the shared clamp bias
+recovered from the RF at node a. From -40 dBm the levels were T1 -31.26, T2 -27.58 and T3
+-23.29 dBm without mismatch, with 113 mV at c1 and a detector change of 89 mV
+at T1.
+The 100 dB/us ramp of the sign-off bench trips 6.7 to 8.5 dB higher (T1
+-22.75, T2 -20.33, T3 -16.56 dBm without mismatch), because the detector
+charges its hold node slowly and rep is disturbed at the RF's start.
+
+The signed deviations (sample less mismatch-free, T1, T2, T3, in dB) were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 10 dB/us from -40 dBm
+     - 100 dB/us from -27 dBm (sign-off run)
+     - Difference
+   * - 1
+     - -0.333, -0.272, -0.076
+     - -0.163, -0.173, -0.015
+     - 0.170, 0.099, 0.061
+   * - 2
+     - 0.238, 0.217, 0.176
+     - 0.154, 0.161, 0.147
+     - -0.084, -0.056, -0.029
+   * - 3
+     - 0.008, -0.035, -0.062
+     - 0.055, 0.034, 0.078
+     - 0.047, 0.069, 0.140
+
+Two of the nine differences exceed 0.1 dB (0.170 and 0.140), and the ramp
+gives about half the deviation where the sample's offset is largest, so the
+sign-off ramp understates the static spread. The slow ramp itself lags by
+about a tenth of the fast one's lag, and took 1420 s of CPU a run. The
+deviations of the slow ramp stay well inside 1 dB on these three samples,
+but the 30-sample rows are judged on the fast ramp; this stays open in
+signoff/pending.
+
 6 Gain loop
 ===========
 
@@ -396,8 +518,9 @@ limit, so at -8 dBm the stage-1 cascode sees up to 2.5 V of Vce at typical,
 beyond the model's 1.6 V. This failure is open.
 
 The stop lies on a numerical edge that small changes move. With the flash
-bench's 150 dB/us ramp (note 3.6) the run at fast_hot stops at 121 ns, near
--14.8 dBm of ramp level, in the same cascode. When the detector's parallel
+bench's 150 dB/us ramp (note 3.6) the run at fast_hot stops at 121 to
+125 ns, near -14.8 to -14.2 dBm of ramp level, in the same cascode, and a
+100 dB/us ramp from -27 dBm stopped near -14.4 dBm. When the detector's parallel
 fingers were drawn as multi-finger instances (note 3.6), the wakeup run at
 fast_hot stopped 6 ns into its -12 dBm burst in the same cascode (x34 of the
 extracted core), with c1 swinging from 0.90 to 2.4 V against a cascode

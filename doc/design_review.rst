@@ -136,7 +136,7 @@ table, with the state of the circuit that is committed here.
      - The thresholds bench stopped on every sample at slow_cold with 'timestep too small' at the detector output, because the clamp and followers carried rfmode=1. The single 8u/1u clamp and follower gave 1.3 to 1.8 mV of offset, and the comparator 2.7 to 5 mV against 1.4 mV in all.
      - Plain model in the detector. The comparator gained rppd-loaded preamplifier stages ahead of a small hysteretic stage, with output-steered hysteresis current.
      - thresholds, 30 samples at slow_cold
-     - Partly fixed. The plain model is used, but the detector gives 2.36 mV over 32 seeds and the comparator and ladder 1.1 to 1.5 mV over 16 seeds (block runs at slow_cold), over the budget. Two thresholds samples gave deviations of 0.21 dB or less, with the stage-1 gain spread at 0.22 dB sigma. The 30-sample figure comes from the sign-off run of CI.
+     - Partly fixed. The plain model is used, but the detector gives 2.36 mV over 32 seeds and the comparator and ladder 1.1 to 1.5 mV over 16 seeds (block runs at slow_cold), over the budget. The 30 samples of the in-session sign-off run of commit ee45484 gave worst deviations of 0.26, 0.37 and 0.33 dB at T1, T2 and T3 on the bench's 100 dB/us ramp. On samples 1 to 3 a 10 dB/us ramp gave deviations of up to 0.33 dB, which differ from the fast ramp's by up to 0.17 dB (design notes 5.2), so the fast ramp understates the static spread.
    * - S2
      - critical
      - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.
@@ -154,13 +154,13 @@ table, with the state of the circuit that is committed here.
      - The agc run stopped at fast_hot near -8 dBm.
      - The device and cause are found with a stripped core bench (section 6 of the design notes).
      - function at every corner
-     - Open. The stop is in the stage-1 npn13G2 array and cascode at strong input (design notes 6.1), after three recorded groups of attempts. It also stops the flash bench at fast_hot and one thresholds sample.
+     - Open. The stop is in the stage-1 npn13G2 cascode at strong input (design notes 6.1), after three recorded groups of attempts. In the sign-off run of commit ee45484 the agc run at fast_hot stopped at -10.8 dBm, typical and slow_cold missed no checkpoint, and the flash bench at fast_hot stopped near -14.2 dBm. Merging the detector's fingers moved the stop into the wakeup burst at fast_hot, so the detector keeps its separate instances.
    * - S5
      - major
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Open. The CPU time of each slow bench is in the design notes (3.4, 3.5). The thresholds, agc, wakeup and flash benches are over their budgets, and the whole sign-off is several times 160 core-minutes.
+     - Open. Multi-finger instances in bias_mirror, comparator and ref_ladder, one shared mismatch-free thresholds run and shorter RF in the long benches brought the sign-off run of commit ee45484 to 186.9 core-minutes (49.9 minutes on 8 cores) against 160. The agc runs take 23 to 30 minutes of analysis time each against 12, and each thresholds sample about 2.2 minutes alone (design notes 3.6).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
