@@ -384,9 +384,52 @@ than the run's CPU time).
      - 255 s
 
 The six-cycle windows took power to 100 s and pdcurrent to 120 s (signoff sim
-of both). The whole run took 186.9 minutes of user and system time (49.9 minutes on
-the clock), against 160 core-minutes, and ended OPEN with the failures of the
-pending list.
+of both). The whole run took 186.9 minutes of user and system time (49.9
+minutes on the clock) and ended OPEN with the failures of the pending list.
+
+The CI run of commit f9f774c, in a fresh clone with nothing else running on
+the 8 cores, took 159.2 minutes of user and system time for the whole of
+.ci/run (set-up, tests, layout and both sign-off runs, 40.3 minutes on the
+clock), against 160 core-minutes for the sign-off. Its runs took the
+following analysis times, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - thresholds, each of 30 samples, and the shared mismatch-free run
+     - 150 a sample
+     -
+     - 124 to 175 a sample
+     -
+   * - agc
+     - 720
+     - 1180
+     - 1506
+     - 779, stopped at -10.8 dBm
+   * - wakeup
+     - 360
+     - 247
+     - 289
+     - 265
+   * - flash
+     -
+     - 115
+     - 150
+     - 90, stopped at -14.2 dBm
+   * - power, pdcurrent
+     - 120 each
+     - 97
+     -
+     - 113
+
+The agc runs stay over their budget. Nearly all of their time lies in the
+570 ns of RF, at 35 to 55 accepted points a cycle against 28 in the
+thresholds runs, and the cause of the difference is not known yet.
 
 4 Controller
 ============
