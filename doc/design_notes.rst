@@ -224,6 +224,13 @@ comparator and ladder at T1, T2 and T3, against 1.0 mV allotted, with 9.8 to
 712 ns to trip 13 mV past T1, because large gates sat on 5 uA nodes. This
 failure is open.
 
+With the 8u/2u tails of note 2.12, drawn as multi-finger instances, the same
+deck at slow_cold gave 0.91, 1.30 and 1.73 mV sigma at T1, T2 and T3 over
+16 seeds, taken as the shift of the midpoint of the rising and falling trips
+from the mismatch-free run (benches/blocks/comparator_offset.sp, run in
+build/blocks/comparator_offset/ with the kit's ss, wcs and mismatch sections
+and seeds 1 to 16). T2 and T3 stay over the 1.0 mV budget.
+
 2.11 Stop at the hysteresis switch
 ----------------------------------
 
@@ -430,6 +437,16 @@ following analysis times, in seconds.
 The agc runs stay over their budget. Nearly all of their time lies in the
 570 ns of RF, at 35 to 55 accepted points a cycle against 28 in the
 thresholds runs, and the cause of the difference is not known yet.
+
+3.7 Fault that could catch nothing
+----------------------------------
+
+The swapped-taps fault reruns flash_order at every corner. The row has no
+figure at fast_hot without the fault, because the run stops there (note
+6.1), so the sign-off counted the fault as catching nothing and failed, and
+the pending list did not name it. The fault is now listed as open with that
+reason. With the taps swapped, the row fails at typical and slow_cold on its
+order and at fast_hot on the stop.
 
 4 Controller
 ============

@@ -136,7 +136,7 @@ table, with the state of the circuit that is committed here.
      - The thresholds bench stopped on every sample at slow_cold with 'timestep too small' at the detector output, because the clamp and followers carried rfmode=1. The single 8u/1u clamp and follower gave 1.3 to 1.8 mV of offset, and the comparator 2.7 to 5 mV against 1.4 mV in all.
      - Plain model in the detector. The comparator gained rppd-loaded preamplifier stages ahead of a small hysteretic stage, with output-steered hysteresis current.
      - thresholds, 30 samples at slow_cold
-     - Partly fixed. The plain model is used, but the detector gives 2.36 mV over 32 seeds and the comparator and ladder 1.1 to 1.5 mV over 16 seeds (block runs at slow_cold), over the budget. The 30 samples of the in-session sign-off run of commit ee45484 gave worst deviations of 0.26, 0.37 and 0.33 dB at T1, T2 and T3 on the bench's 100 dB/us ramp. On samples 1 to 3 a 10 dB/us ramp gave deviations of up to 0.33 dB, which differ from the fast ramp's by up to 0.17 dB (design notes 5.2), so the fast ramp understates the static spread.
+     - Partly fixed. The plain model is used, but the detector gives 2.36 mV over 32 seeds and the comparator and ladder 0.91, 1.30 and 1.73 mV at T1, T2 and T3 over 16 seeds (block runs at slow_cold, the last with the multi-finger tails), over the budget at T2 and T3. The 30 samples of the in-session sign-off run of commit ee45484 gave worst deviations of 0.26, 0.37 and 0.33 dB at T1, T2 and T3 on the bench's 100 dB/us ramp. On samples 1 to 3 a 10 dB/us ramp gave deviations of up to 0.33 dB, which differ from the fast ramp's by up to 0.17 dB (design notes 5.2), so the fast ramp understates the static spread.
    * - S2
      - critical
      - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.

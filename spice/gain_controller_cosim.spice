@@ -11,12 +11,12 @@
 * Input buffers
 * ---------------------------------------------------------------------------
 
-Xin_clk    clk_in    clk    vdd vss sg13g2_buf_1
-Xin_rst_n  rst_n_in  rst_n  vdd vss sg13g2_buf_1
-Xin_pd     pd_in     pd     vdd vss sg13g2_buf_1
-Xin_flash2 flash2_in flash2 vdd vss sg13g2_buf_1
-Xin_flash1 flash1_in flash1 vdd vss sg13g2_buf_1
-Xin_flash0 flash0_in flash0 vdd vss sg13g2_buf_1
+Xin_clk    clk_in    clk    vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xin_rst_n  rst_n_in  rst_n  vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xin_pd     pd_in     pd     vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xin_flash2 flash2_in flash2 vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xin_flash1 flash1_in flash1 vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xin_flash0 flash0_in flash0 vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
 
 * ---------------------------------------------------------------------------
 * Boundary and digital model
@@ -48,10 +48,10 @@ Aout [leg_en2_d leg_en1_d leg_en0_d mode1_d mode0_d]
 * Output buffers
 * ---------------------------------------------------------------------------
 
-Xout_leg_en2 leg_en2 leg_en2_out vdd vss sg13g2_buf_1
-Xout_leg_en1 leg_en1 leg_en1_out vdd vss sg13g2_buf_1
-Xout_leg_en0 leg_en0 leg_en0_out vdd vss sg13g2_buf_1
-Xout_mode1   mode1   mode1_out   vdd vss sg13g2_buf_1
-Xout_mode0   mode0   mode0_out   vdd vss sg13g2_buf_1
+Xout_leg_en2 leg_en2 leg_en2_out vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xout_leg_en1 leg_en1 leg_en1_out vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xout_leg_en0 leg_en0 leg_en0_out vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xout_mode1   mode1   mode1_out   vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
+Xout_mode0   mode0   mode0_out   vdd vss sg13g2_buf_1   $ kit cell at the boundary, smallest drive
 
 .ends gain_controller_cosim

@@ -15,51 +15,51 @@ xcex    base1  e1     cap_cmim w=11.55u l=11.55u      $ 200 fF Cex, Zopt 65-j19 
 
 * input array, 32 x Nx=2 at 62.5 uA per emitter (table Nx=1, 59-70 uA row,
 * NFmin 0.29 dB and fT 62-72 GHz at typical)
-xq1_00  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_01  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_02  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_03  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_04  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_05  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_06  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_07  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_08  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_09  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_10  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_11  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_12  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_13  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_14  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_15  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_16  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_17  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_18  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_19  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_20  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_21  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_22  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_23  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_24  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_25  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_26  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_27  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_28  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_29  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_30  q1c    base1  e1     vss    npn13G2 Nx=2
-xq1_31  q1c    base1  e1     vss    npn13G2 Nx=2
+xq1_00  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_01  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_02  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_03  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_04  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_05  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_06  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_07  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_08  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_09  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_10  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_11  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_12  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_13  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_14  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_15  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_16  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_17  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_18  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_19  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_20  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_21  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_22  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_23  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_24  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_25  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_26  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_27  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_28  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_29  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_30  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
+xq1_31  q1c    base1  e1     vss    npn13G2 Nx=2   $ 1 of 32, 125 uA at least NFmin density
 
 * feed resistor 1.8 kohm keeps the base node (5 pF with the DC block) under
 * 12 ns at slow_cold
-xrf1    ref1   base1  vss    rppd w=1u  l=6.65u  b=0
+xrf1    ref1   base1  vss    rppd w=1u  l=6.65u  b=0   $ 1.8 kohm, base node under 12 ns
 
 * ---------------------------------------------------------------------------
 * Stage 1 cascode
 * ---------------------------------------------------------------------------
 * 4 x Nx=8 at 125 uA per emitter (table 117-138 uA row, fT 107-120 GHz)
-xqc1_0  c1     cb1    q1c    vss    npn13G2 Nx=8
-xqc1_1  c1     cb1    q1c    vss    npn13G2 Nx=8
-xqc1_2  c1     cb1    q1c    vss    npn13G2 Nx=8
-xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8
+xqc1_0  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
+xqc1_1  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
+xqc1_2  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
+xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
 xrs1    vcc    cb1    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
 
@@ -73,52 +73,52 @@ xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
 * unit 0, base unit
 xcc2_0  c1     base2_0 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_0  refs   base2_0 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_0   q2c    base2_0 emit2_0 vss npn13G2 Nx=4
+xq2_0   q2c    base2_0 emit2_0 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_0  emit2_0 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 1, leg 1
 xcc2_1  c1     base2_1 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_1  refl1  base2_1 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_1   q2c    base2_1 emit2_1 vss npn13G2 Nx=4
+xq2_1   q2c    base2_1 emit2_1 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_1  emit2_1 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 2, leg 2
 xcc2_2  c1     base2_2 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_2  refl2  base2_2 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_2   q2c    base2_2 emit2_2 vss npn13G2 Nx=4
+xq2_2   q2c    base2_2 emit2_2 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_2  emit2_2 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 3, leg 2
 xcc2_3  c1     base2_3 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_3  refl2  base2_3 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_3   q2c    base2_3 emit2_3 vss npn13G2 Nx=4
+xq2_3   q2c    base2_3 emit2_3 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_3  emit2_3 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 4, leg 4
 xcc2_4  c1     base2_4 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_4  refl4  base2_4 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_4   q2c    base2_4 emit2_4 vss npn13G2 Nx=4
+xq2_4   q2c    base2_4 emit2_4 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_4  emit2_4 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 5, leg 4
 xcc2_5  c1     base2_5 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_5  refl4  base2_5 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_5   q2c    base2_5 emit2_5 vss npn13G2 Nx=4
+xq2_5   q2c    base2_5 emit2_5 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_5  emit2_5 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 6, leg 4
 xcc2_6  c1     base2_6 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_6  refl4  base2_6 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_6   q2c    base2_6 emit2_6 vss npn13G2 Nx=4
+xq2_6   q2c    base2_6 emit2_6 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_6  emit2_6 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 7, leg 4
 xcc2_7  c1     base2_7 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
 xrf2_7  refl4  base2_7 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
-xq2_7   q2c    base2_7 emit2_7 vss npn13G2 Nx=4
+xq2_7   q2c    base2_7 emit2_7 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_7  emit2_7 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 
 * ---------------------------------------------------------------------------
 * Stage 2 cascode and output
 * ---------------------------------------------------------------------------
 * 4 x Nx=10 at 100 uA per emitter in mode 4 (table 99 uA row)
-xqc2_0  c2     cb2    q2c    vss    npn13G2 Nx=10
-xqc2_1  c2     cb2    q2c    vss    npn13G2 Nx=10
-xqc2_2  c2     cb2    q2c    vss    npn13G2 Nx=10
-xqc2_3  c2     cb2    q2c    vss    npn13G2 Nx=10
+xqc2_0  c2     cb2    q2c    vss    npn13G2 Nx=10   $ 1 of 4, 0.2 to 1 mA by mode
+xqc2_1  c2     cb2    q2c    vss    npn13G2 Nx=10   $ 1 of 4, 0.2 to 1 mA by mode
+xqc2_2  c2     cb2    q2c    vss    npn13G2 Nx=10   $ 1 of 4, 0.2 to 1 mA by mode
+xqc2_3  c2     cb2    q2c    vss    npn13G2 Nx=10   $ 1 of 4, 0.2 to 1 mA by mode
 xrs2    vcc    cb2    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb2    cb2    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
 

@@ -10,11 +10,11 @@
 * ---------------------------------------------------------------------------
 * Lc1 sits below resonance with the c1 load, which sets the gain to c1
 * without a load resistor.
-xlb     rfin   b1     vss    coil l=2.01n  cp=20f
-xle     e1     vss    vss    coil l=0.335n cp=10f
-xlc1    c1     vcc    vss    coil l=1.35n  cp=20f
-xlc2    c2     vcc    vss    coil l=2.1n   cp=20f
-xlout   out    rfout  vss    coil l=0.5n   cp=15f
+xlb     rfin   b1     vss    coil l=2.01n  cp=20f   $ cancels the input's reactance at 5.2 GHz
+xle     e1     vss    vss    coil l=0.335n cp=10f   $ sets the real part of Zin to 50 ohm
+xlc1    c1     vcc    vss    coil l=1.35n  cp=20f   $ below resonance with the c1 load
+xlc2    c2     vcc    vss    coil l=2.1n   cp=20f   $ shunt arm of the output match
+xlout   out    rfout  vss    coil l=0.5n   cp=15f   $ series arm of the output match
 xcore   b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4     lna_core
 xhbias  ibs1 ibs2 ibl1 ibl2 ibl4 ref1 refs refl1 refl2 refl4
 +       pd_analog vcc vss                                    hbt_bias
@@ -42,22 +42,22 @@ xpdbuf  pd_analog pd vdd vss                                 sg13g2_buf_2
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-xwib1   ibs1      vss  cparasitic c=20f
-xwib2   ibs2      vss  cparasitic c=20f
-xwil1   ibl1      vss  cparasitic c=20f
-xwil2   ibl2      vss  cparasitic c=20f
-xwil4   ibl4      vss  cparasitic c=20f
-xwdet   vdet      vss  cparasitic c=15f
-xwrep   vrep      vss  cparasitic c=15f
-xwtap1  tap1      vss  cparasitic c=10f
-xwtap2  tap2      vss  cparasitic c=10f
-xwtap3  tap3      vss  cparasitic c=10f
-xwlow   ladder_low vss cparasitic c=10f
-xwleg0  leg_en0   vss  cparasitic c=15f
-xwleg1  leg_en1   vss  cparasitic c=15f
-xwleg2  leg_en2   vss  cparasitic c=15f
-xwfl0   flash0    vss  cparasitic c=10f
-xwfl1   flash1    vss  cparasitic c=10f
-xwfl2   flash2    vss  cparasitic c=10f
-xwpd    pd_analog vss  cparasitic c=40f
+xwib1   ibs1      vss  cparasitic c=20f   $ estimated wire load
+xwib2   ibs2      vss  cparasitic c=20f   $ estimated wire load
+xwil1   ibl1      vss  cparasitic c=20f   $ estimated wire load
+xwil2   ibl2      vss  cparasitic c=20f   $ estimated wire load
+xwil4   ibl4      vss  cparasitic c=20f   $ estimated wire load
+xwdet   vdet      vss  cparasitic c=15f   $ estimated wire load
+xwrep   vrep      vss  cparasitic c=15f   $ estimated wire load
+xwtap1  tap1      vss  cparasitic c=10f   $ estimated wire load
+xwtap2  tap2      vss  cparasitic c=10f   $ estimated wire load
+xwtap3  tap3      vss  cparasitic c=10f   $ estimated wire load
+xwlow   ladder_low vss cparasitic c=10f   $ estimated wire load
+xwleg0  leg_en0   vss  cparasitic c=15f   $ estimated wire load
+xwleg1  leg_en1   vss  cparasitic c=15f   $ estimated wire load
+xwleg2  leg_en2   vss  cparasitic c=15f   $ estimated wire load
+xwfl0   flash0    vss  cparasitic c=10f   $ estimated wire load
+xwfl1   flash1    vss  cparasitic c=10f   $ estimated wire load
+xwfl2   flash2    vss  cparasitic c=10f   $ estimated wire load
+xwpd    pd_analog vss  cparasitic c=40f   $ estimated wire load
 .ends sniffhold_analog
