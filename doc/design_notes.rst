@@ -248,7 +248,7 @@ about 1 us to settle at fast_hot, disturbed the shared bias and the detector,
 and comparator 1 glitched, so a macro stored in mode 4 woke into mode 3 with
 stage 2 at 62% of its current 600 ns after release (wakeup bench). The units
 are now 8u/2u, and the same release run at fast_hot settled within 300 ns
-without a flash glitch. The offset block runs were not repeated with these
+without a flash glitch. Note 2.10 gives the offset block runs with these
 units.
 
 3 Benches
@@ -268,15 +268,15 @@ wakeup benches give the transient in .control only.
 The whole macro costs about 1.4 ms of device evaluation for every Newton
 iteration, and at a strong input the RF is resolved with 45 or more time points
 a cycle. The agc bench with a 1.5 us RF ramp did not finish in 20 minutes at
-reltol=1e-4. The ramp is now slow only from -32 to -14 dBm, where the
-thresholds lie, the strong holds are 50 to 100 ns, and the agc and wakeup
-benches take ngspice's default reltol of 1e-3. The kit-cell controller costs
+reltol=1e-4. The ramp was then made slow only from -32 to -14 dBm, where the
+thresholds lie, with strong holds of 50 to 100 ns (shortened again in note
+3.6), and the agc and wakeup benches take ngspice's default reltol of 1e-3. The kit-cell controller costs
 about 0.2 s of CPU for each simulated ns, so the long benches run the
 controller's gate netlist in Icarus, and only the power and power-down
 benches use its kit-cell transistors. One agc run took about 35 minutes in
 the sign-off run of CI at typical, and the run at slow_cold had not ended
-after 35 minutes, so the agc bench is bounded at 45 minutes a run to keep the
-whole sign-off run inside CI's two hours. A run that takes longer fails.
+after 35 minutes, so the agc bench was bounded at 45 minutes a run (raised
+to 90 minutes in note 3.5). A run that takes longer fails.
 
 3.3 wrs2p without Rbase
 -----------------------
@@ -292,8 +292,8 @@ The wakeup bench took 715 s of CPU at typical. Of its 74,606 accepted time
 points, 52,000 fell in the 100 ns RF burst (about 66 a cycle), and most of the
 rest lay around clock edges, about 20 an edge. Saving only the measured
 vectors cut the run to 613 s and its memory from 1.8 GB to 130 MB, and the
-burst was cut to two clock cycles, since mode 1 was taken 55 ns after the
-burst in both versions. With the preamplified comparators the runs took 375 s
+burst was cut to two clock cycles (one cycle since note 3.6), since mode 1
+was taken 55 ns after the burst in both versions. With the preamplified comparators the runs took 375 s
 at typical, 682 s at slow_cold and 443 s at fast_hot, against a budget of
 360 s, and the bench is bounded at 25 minutes so that a loaded machine does
 not time it out.
