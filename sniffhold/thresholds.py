@@ -19,24 +19,24 @@ FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
 
 
-def ramp_schedule(rate_db_per_us, p_start=-27.0):
+def ramp_schedule(rate_db_per_us, p_start=-33.0):
     """No signal until t_on, the first level until t_start, then the ramp at this rate; 15 ns more at its end.
 
-    The sign-off ramp runs from -27 dBm, below the trip levels of every
-    sample at slow_cold on this ramp, to -14 dBm, past the highest T3 with
-    the ramp's lag."""
+    The sign-off ramp runs from -33 dBm, below the static T1 of every
+    sample at slow_cold, to -14 dBm, past the highest T3 with the ramp's
+    lag."""
     p_stop, t_start = -14.0, 45e-9
     t_stop = t_start + (p_stop - p_start) / rate_db_per_us * 1e-6
     return {"p_start": p_start, "p_stop": p_stop, "t_on": 25e-9, "t_start": t_start, "t_stop": t_stop,
             "t_end": t_stop + 15e-9}
 
 
-# Sign-off ramps at 100 dB/us from -27 dBm. THRESHOLDS_RATE_DB_US and
+# Sign-off ramps at 100 dB/us from -33 dBm. THRESHOLDS_RATE_DB_US and
 # THRESHOLDS_START_DBM set a slower, longer ramp for the comparison with
 # near-static levels in the design notes, run outside sign-off; every run
 # prints the ramp that it used.
 RATE_DB_PER_US = float(os.environ.get("THRESHOLDS_RATE_DB_US", "100"))
-START_DBM = float(os.environ.get("THRESHOLDS_START_DBM", "-27"))
+START_DBM = float(os.environ.get("THRESHOLDS_START_DBM", "-33"))
 RAMP = ramp_schedule(RATE_DB_PER_US, START_DBM)
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)

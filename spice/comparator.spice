@@ -66,9 +66,11 @@ XRA2   n2     vss    vss    rppd w=6u   l=320u b=0                    ; equal to
 * Second stage
 * ---------------------------------------------------------------------------
 * The input stage gains only about one, so this pair's Vt mismatch shows at
-* the input nearly in full; 120 um2 per device, in weak inversion for gain.
-XPC1   q1     n1     tc     tc     sg13_lv_pmos w=40u  l=3u    ng=1   ; 120 um2, 0.28 mV of pair offset by the kit
-XPC2   q2     n2     tc     tc     sg13_lv_pmos w=40u  l=3u    ng=1   ; equal to XPC1
+* the input nearly in full. Its gates load the 15 kohm first stage, so they
+* are kept to 30 um2 each; 120 um2 put that pole near 18 ns and the trips
+* lagged a 100 dB/us ramp by about 2 dB more.
+XPC1   q1     n1     tc     tc     sg13_lv_pmos w=20u  l=1.5u  ng=1   ; 30 um2, 0.56 mV of pair offset, weak inversion
+XPC2   q2     n2     tc     tc     sg13_lv_pmos w=20u  l=1.5u  ng=1   ; equal to XPC1
 
 * about 30 kohm a side, 0.3 V at 10 uA
 XRC1   q1     vss    vss    rppd w=1u   l=104u b=0                    ; 30 kohm, 0.3 V at 10 uA

@@ -81,14 +81,19 @@ XMF1    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; fo
 XMF2    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
 XMF3    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
 XMF4    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
-* PMOS charger, three times the follower current onto the hold node
-XPX     x      x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger diode, 8u/4u for mirror matching
-XPC1    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger unit, 3:1 onto the hold node
-XPC2    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger unit, 3:1 onto the hold node
-XPC3    det    x      vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; charger unit, 3:1 onto the hold node
-* 2 uA discharge into about 0.45 pF with the comparator gates, 4.4 mV/ns
+* PMOS charger, three times the follower current onto the hold node. The
+* charger pole at x runs at the follower's sub-uA current, so its gates are
+* kept small; 8u/4u units gave a 55 to 71 ns attack.
+XPX     x      x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger diode, 16 um2 on x keeps the pole fast
+XPC1    det    x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger unit, 3:1 onto the hold node
+XPC2    det    x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger unit, 3:1 onto the hold node
+XPC3    det    x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger unit, 3:1 onto the hold node
+* 4 uA discharge into about 0.45 pF with the comparator gates, 8.9 mV/ns;
+* the follower idles at 1.3 uA, so attack and release stay near 13 ns
 XND1    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
 XND2    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
+XND3    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
+XND4    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
 XCH     det    vss    cap_cmim w=10u l=10u                                  ; hold cap, sets release with XND
 XCWA    a      vss    cparasitic c=2f                                       ; wire load
 XCWD    det    vss    cparasitic c=5f                                       ; wire load
@@ -108,12 +113,14 @@ XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as
 XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
 XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
 XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
-XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPX
-XPCR1   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPC
-XPCR2   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPC
-XPCR3   rep    xr     vdd    vdd    sg13_lv_pmos w=8u   l=4u    ng=1        ; as XPC
+XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPX
+XPCR1   rep    xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPC
+XPCR2   rep    xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPC
+XPCR3   rep    xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPC
 XNDR1   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
 XNDR2   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
+XNDR3   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
+XNDR4   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
 XCHR    rep    vss    cap_cmim w=10u l=10u                                  ; as XCH
 XCWAR   ar     vss    cparasitic c=2f                                       ; wire load, as XCWA
 XCWR    rep    vss    cparasitic c=5f                                       ; wire load, as XCWD

@@ -87,9 +87,9 @@ def test_run_cost_missing_fails():
 
 def test_ramp_schedule_rate():
     fast, slow = thresholds.ramp_schedule(100), thresholds.ramp_schedule(10)
-    assert fast["t_stop"] - fast["t_start"] == pytest.approx(130e-9)
-    assert slow["t_stop"] - slow["t_start"] == pytest.approx(1300e-9)
-    assert thresholds.ramp_level(fast["t_start"] + 10e-9, fast) == pytest.approx(-26.0)
+    assert fast["t_stop"] - fast["t_start"] == pytest.approx(190e-9)
+    assert slow["t_stop"] - slow["t_start"] == pytest.approx(1900e-9)
+    assert thresholds.ramp_level(fast["t_start"] + 10e-9, fast) == pytest.approx(-32.0)
 
 
 def test_plain_header_is_the_same_for_every_sample():
