@@ -7,16 +7,18 @@ Sniffhold flash order bench
 * ---------------------------------------------------------------------------
 * Ramp
 * ---------------------------------------------------------------------------
-* No signal first, then a ramp linear in dBm at 150 dB/us from -30 dBm,
+* No signal first, then a ramp linear in dBm at 75 dB/us from -34 dBm,
 * below T1 at every corner, towards -11 dBm. The detector and comparators
 * lag a ramp this fast by about 2 dB, so the printed levels are not
-* thresholds; only the order is judged. The run stops once the third
-* comparator is set, since nothing after it is measured.
+* thresholds; only the order is judged. At 150 dB/us the third trip came
+* after the fast_hot stage-1 stop near -14.5 dBm (design notes 6.1). The run
+* stops once the third comparator is set, since nothing after it is
+* measured.
 .param t_on    = 10n
 .param t_start = 20n
-.param t_stop  = 146.67n
-.param t_end   = 160n
-.param p_start = -30
+.param t_stop  = 326.67n
+.param t_end   = 340n
+.param p_start = -34
 .param p_stop  = -11
 .param f_rf    = 5.2g
 .param emf0    = 0.632456
@@ -62,15 +64,15 @@ xnext2 next2 flash2 vdd 0  sg13g2_buf_1
 .control
 set num_threads=1
 stop when v(flash2) > 1.0
-tran 10p 160n 0 1n
+tran 10p 340n 0 1n
 rusage all
 meas tran trip1_s when v(flash0)=v(half) rise=1
 meas tran trip2_s when v(flash1)=v(half) rise=1
 meas tran trip3_s when v(flash2)=v(half) rise=1
 let order_errors = (trip2_s le trip1_s) + (trip3_s le trip2_s)
-let ramp1_dbm = -30 + 150e6 * (trip1_s - 20e-9)
-let ramp2_dbm = -30 + 150e6 * (trip2_s - 20e-9)
-let ramp3_dbm = -30 + 150e6 * (trip3_s - 20e-9)
+let ramp1_dbm = -34 + 75e6 * (trip1_s - 20e-9)
+let ramp2_dbm = -34 + 75e6 * (trip2_s - 20e-9)
+let ramp3_dbm = -34 + 75e6 * (trip3_s - 20e-9)
 print order_errors ramp1_dbm ramp2_dbm ramp3_dbm
 .endc
 .end

@@ -167,6 +167,22 @@ first-cut comparator inputs became 3u/6u and the discharge 2 uA, and a step to
 8u/4u, and the present detector reaches 90% of a 170 mV step in 38 to 48 ns
 (detector transfer block deck).
 
+The thresholds still tripped 6.7 to 8.5 dB above the slow-ramp levels on a
+100 dB/us ramp (note 5.2). In the detector transfer block deck the 10 to 90%
+attack to a 170 mV step was 55, 64 and 71 ns at slow_cold, typical and
+fast_hot, against a 13 ns time constant planned. The follower idled at
+0.67 uA, and the charger mirror's gate node x carried four 8u/4u PMOS (about
+1 pF), so its pole lay near 60 ns. Smaller mirror units alone gave 49 to
+56 ns, because the hold node was also slewed by the idle current. The
+charger units are now 2u/2u and the discharge 4 uA (four 1 uA sink units),
+so the follower idles at 1.3 uA. The same deck gave an attack of 28 and
+32 ns and a release of 42 and 39 ns at slow_cold and fast_hot, with det - rep
+at 95 mV of c1 falling from 69 to 64 mV at slow_cold and from 50 to 47 mV at
+fast_hot. Sixteen seeded release runs at slow_cold (seeds 1 to 16) gave
+1.93 mV sigma of det - rep against 2.41 mV for the former detector on the
+same seeds. The wakeup bench at slow_cold then gave 79.8 ns and 0.94 mV of
+det - rep at the end of blanking.
+
 2.6 Power-down leakage of the chargers
 --------------------------------------
 
@@ -250,6 +266,21 @@ stage 2 at 62% of its current 600 ns after release (wakeup bench). The units
 are now 8u/2u, and the same release run at fast_hot settled within 300 ns
 without a flash glitch. Note 2.10 gives the offset block runs with these
 units.
+
+2.13 Comparator lag on a ramp
+-----------------------------
+
+With the faster detector, the 100 dB/us thresholds ramp still tripped about
+35 ns after det - rep crossed tap - ref (a thresholds run at slow_cold that
+saved det, rep and the flash). The second stage's 40u/3u gates, about 1 pF
+by their area, sat on the 15 kohm first-stage loads, a pole near 18 ns. They are now 20u/1.5u
+at the same W/L and current. The mismatch-free trips on the 100 dB/us ramp
+from -36 dBm moved from -26.2, -22.6 and -18.3 dBm to -27.4, -23.9 and
+-19.7 dBm at slow_cold, and a thresholds run took 119 s of CPU against 138 to
+144 s. The comparator offset deck over seeds 1 to 16 at slow_cold gave 1.09,
+1.42 and 1.80 mV sigma at T1, T2 and T3 against 0.91, 1.30 and 1.73 mV with
+the larger devices, so T1 now also lies over the 1.0 mV budget. Its
+hysteresis is 6.3 to 10.2 mV.
 
 3 Benches
 =========
@@ -588,6 +619,23 @@ emitter of 0.84 V, so the cascode saturates in every RF trough. The same
 bench with the detector's separate instances, the other blocks unchanged,
 ran through and settled in 65.4 ns, so the detector keeps its separate
 instances.
+
+A fourth group lowered the c1 swing. An rppd of 600, 400, 300 or 200 ohm
+across Lc1 (copies of commit 4489ad6, flash ramp at 150 dB/us extended to
+-8 dBm, fast_hot) lowered S21 in mode 4 by 0.7 to 2.4 dB, since the stage-2
+bases and the detector, not the coil's loss, set the c1 load, and moved the
+stop only from 120.6 to 127.3 ns (-14.9 to -14.0 dBm of ramp level). At the
+stop c1 swung from 1.13 to 2.21 V against a cascode emitter of 0.87 V, about
+0.26 V of Vce in the trough, and the thermal node of x34 had risen by
+1.3 K. Each of these runs printed, during its operating point, that the
+temperature limiting function of a self-heated device received NaN, but
+flash runs that complete at typical and slow_cold print the same, so that
+message does not mark the stop. The stop is therefore not a deep saturation,
+and no shunt was taken. In the same extended run without a shunt, cshunt of
+1e-16 F on every node stopped at 124.7 ns, and the KLU solver in place of
+Sparse at 130.1 ns. The flash bench now ramps at 75 dB/us from -34 dBm,
+so that its third trip comes below -14.5 dBm at fast_hot. The agc run keeps
+its -8 dBm end and its stop.
 
 6.2 MODE code in passing
 ------------------------
