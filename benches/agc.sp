@@ -18,7 +18,7 @@ Sniffhold agc bench
 .param t_ramp3   = 0.95u
 .param p_ramp0   = -45
 .param p_ramp1   = -34
-.param p_ramp2   = -16
+.param p_ramp2   = -14
 .param p_ramp3   = -8
 .param t_strong1 = 0.97u
 .param t_pd0     = 1.2u
@@ -53,11 +53,12 @@ rpd    pds    pd     100
 * ---------------------------------------------------------------------------
 * RF source and load
 * ---------------------------------------------------------------------------
-* The ramp is linear in dBm and slowest (40 dB/us) from -34 to -16 dBm, where
-* the thresholds lie, so that each mode holds for two clock cycles or more
-* where two thresholds lie 2.5 dB apart. The RF time points cost nearly the
-* whole run, so the steps below -34 dBm and above -16 dBm are short, the
-* -8 dBm end is held for 20 ns and the -12 dBm return for two clock cycles.
+* The ramp is linear in dBm and slowest (44 dB/us) from -34 to -14 dBm, where
+* the trips of the three corners lie, so that each mode holds for three
+* clock cycles or more where two trips lie 3.5 dB apart. The RF time points
+* cost nearly the whole run, so the steps below -34 dBm and above -14 dBm
+* are short, the -8 dBm end is held for 20 ns and the -12 dBm return for two
+* clock cycles.
 * 0.6325 V is the EMF whose available power into 50 ohm is 0 dBm.
 vlevel level  0  pwl(0 {p_ramp0} {t_ramp0} {p_ramp0} {t_ramp1} {p_ramp1} {t_ramp2} {p_ramp2}
 +                    {t_ramp3} {p_ramp3} {t_gap1} {p_ramp3} {t_gap1+t_edge} {p_return})

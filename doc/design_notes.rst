@@ -567,8 +567,43 @@ gives about half the deviation where the sample's offset is largest, so the
 sign-off ramp understates the static spread. The slow ramp itself lags by
 about a tenth of the fast one's lag, and took 1420 s of CPU a run. The
 deviations of the slow ramp stay well inside 1 dB on these three samples,
-but the 30-sample rows are judged on the fast ramp; this stays open in
-signoff/pending.
+but the 30-sample rows were judged on the fast ramp, and this was left open.
+
+The detector's slow attack and the comparator's slow first stage were then
+fixed (notes 2.5 and 2.13), and the sign-off ramp starts at -33 dBm, below
+the static T1. The same comparison was run again on commit 45335b3
+(`THRESHOLDS_RATE_DB_US=10 THRESHOLDS_START_DBM=-40 signoff sim
+signoff/sniffhold.toml thresholds --corner slow_cold --samples 3`, beside
+the same command without the two settings). Without mismatch the 10 dB/us
+ramp gave T1 -31.18, T2 -27.57 and T3 -23.35 dBm, with 114 to 116 mV at c1
+and a detector change of 85 to 87 mV at T1. The 100 dB/us ramp tripped
+3.65 to 3.69 dB higher at all three thresholds. The signed deviations (T1,
+T2, T3, in dB) were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 10 dB/us from -40 dBm
+     - 100 dB/us from -33 dBm (sign-off ramp)
+     - Difference
+   * - 1
+     - -0.231, -0.316, -0.168
+     - -0.255, -0.314, -0.177
+     - -0.023, 0.002, -0.008
+   * - 2
+     - 0.077, 0.081, 0.100
+     - 0.079, 0.077, 0.136
+     - 0.002, -0.004, 0.035
+   * - 3
+     - -0.067, -0.109, -0.148
+     - -0.056, -0.100, -0.131
+     - 0.011, 0.009, 0.017
+
+Every difference lies within 0.035 dB, against 0.1 dB. The lag, a delay of
+about 36 ns, is the same at all three thresholds, so it falls out of the
+deviations, and at 10 dB/us the same delay is about 0.37 dB. The slow runs took 900 to 1024 s of
+CPU each.
 
 6 Gain loop
 ===========
