@@ -479,6 +479,34 @@ the pending list did not name it. The fault is now listed as open with that
 reason. With the taps swapped, the row fails at typical and slow_cold on its
 order and at fast_hot on the stop.
 
+With the flash ramp of note 3.8 the row has a figure at every corner. The
+flash bench of commit e062ff1 gave 0 order errors at typical, slow_cold and
+fast_hot, and a copy with the fault's patch applied gave 1 at each of them,
+with the trips of comparators 1 and 2 exchanged (signoff sim of the flash
+bench in both trees). The fault is no longer listed.
+
+3.8 Ramps after the faster detector
+-----------------------------------
+
+The faster detector and comparator (notes 2.5 and 2.13) moved every trip
+down by 2 to 4 dB, so three benches were moved with them. The thresholds
+ramp starts at -33 dBm, below the static T1 of -31.2 dBm at slow_cold, in
+place of -27 dBm. The flash ramp runs at 75 dB/us from -34 dBm, since at
+150 dB/us its third trip at fast_hot came after the stage-1 stop near
+-14.5 dBm (note 6.1); its trips at typical, slow_cold and fast_hot were at
+-26.0, -22.5 and -18.5, -28.4, -24.8 and -20.6, and -24.1, -20.7 and
+-16.8 dBm of ramp level. The agc ramp's slow part runs at 44 dB/us from
+-34 to -14 dBm, over the same 450 ns as before. A run with its slow part
+ending at -16 dBm stepped to mode 1 at fast_hot at -13.2 dBm, in the fast
+part, so the slow part keeps its -14 dBm end.
+
+With the faster detector the wakeup run at fast_hot stopped 7 ns into its
+-12 dBm burst, in the stage-1 cascode x34 (note 6.1), the same stop that the
+detector's merged fingers had moved there before. The burst is now -14 dBm,
+one clock cycle long as before. At fast_hot -14 and -15 dBm settled in
+65.4 ns with every stored mode restored, while -16 dBm did not reach mode 1
+(signoff sim of the wakeup bench in copies of commit 666e619).
+
 4 Controller
 ============
 

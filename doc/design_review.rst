@@ -136,7 +136,7 @@ table, with the state of the circuit that is committed here.
      - The thresholds bench stopped on every sample at slow_cold with 'timestep too small' at the detector output, because the clamp and followers carried rfmode=1. The single 8u/1u clamp and follower gave 1.3 to 1.8 mV of offset, and the comparator 2.7 to 5 mV against 1.4 mV in all.
      - Plain model in the detector. The comparator gained rppd-loaded preamplifier stages ahead of a small hysteretic stage, with output-steered hysteresis current.
      - thresholds, 30 samples at slow_cold
-     - Partly fixed. The plain model is used, but the detector gives 2.36 mV over 32 seeds and the comparator and ladder 0.91, 1.30 and 1.73 mV at T1, T2 and T3 over 16 seeds (block runs at slow_cold, the last with the multi-finger tails), over the budget at T2 and T3. The 30 samples of the in-session sign-off run of commit ee45484 gave worst deviations of 0.26, 0.37 and 0.33 dB at T1, T2 and T3 on the bench's 100 dB/us ramp. On samples 1 to 3 a 10 dB/us ramp gave deviations of up to 0.33 dB, which differ from the fast ramp's by up to 0.17 dB (design notes 5.2), so the fast ramp understates the static spread.
+     - Partly fixed. The plain model is used. The detector gives 1.93 mV over seeds 1 to 16 and the comparator and ladder 1.09, 1.42 and 1.80 mV at T1, T2 and T3 (block runs at slow_cold with the faster charger and comparator of design notes 2.5 and 2.13), over their budgets of 0.8 and 1.0 mV. The 30 samples of the thresholds bench (signoff sim of commit 666e619, 100 dB/us ramp from -33 dBm) gave worst deviations of 0.60, 0.45 and 0.48 dB at T1, T2 and T3. On samples 1 to 3 those deviations lie within 0.035 dB of a 10 dB/us ramp's (design notes 5.2).
    * - S2
      - critical
      - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.
@@ -154,7 +154,7 @@ table, with the state of the circuit that is committed here.
      - The agc run stopped at fast_hot near -8 dBm.
      - The device and cause are found with a stripped core bench (section 6 of the design notes).
      - function at every corner
-     - Open. The stop is in the stage-1 npn13G2 cascode at strong input (design notes 6.1), after three recorded groups of attempts. In the sign-off run of commit ee45484 the agc run at fast_hot stopped at -10.8 dBm, typical and slow_cold missed no checkpoint, and the flash bench at fast_hot stopped near -14.2 dBm. Merging the detector's fingers moved the stop into the wakeup burst at fast_hot, so the detector keeps its separate instances.
+     - Open. The stop is in the npn13G2 of the extracted core at strong input (design notes 6.1), after four recorded groups of attempts. In the agc run of commit 666e619 at fast_hot it came at 0.936 us, near -10.9 dBm, after modes 3, 2 and 1 were taken in order, and typical missed no checkpoint. The flash bench ramps at 75 dB/us, so its third trip comes before the stop at every corner, and the swapped-taps fault is caught at all three. The wakeup burst is -14 dBm, since -12 dBm stopped at fast_hot with the faster detector (design notes 3.8).
    * - S5
      - major
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.

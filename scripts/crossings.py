@@ -23,7 +23,8 @@ def crossing_corners(config=CONFIG):
 def verdict(lines, returncode):
     """One word for a run: failed (no figure or a crash), missed (a row missed) or met."""
     text = "\n".join(lines)
-    if returncode not in (0, 1) or re.search(r"not measured|gave no value|exited with|error", text, re.I):
+    # a whole word only, since figures such as order_errors hold the same letters
+    if returncode not in (0, 1) or re.search(r"not measured|gave no value|exited with|\berror\b", text, re.I):
         return "failed"
     if re.search(r"^row [^,]*, missed", text, re.M):
         return "missed"

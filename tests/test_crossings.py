@@ -33,6 +33,15 @@ def test_run_without_figure_fails():
     assert crossings.verdict(MET + NOT_MEASURED, 1) == "failed"
 
 
+def test_figure_named_errors_is_not_an_error():
+    flash = ["flash fast_cold: trip1_s=9.15e-08, order_errors=0, ramp1_dbm=-28.6",
+             "row flash_order, met on the schematic: 0 (at most 0) at fast_cold"]
+    assert crossings.verdict(flash, 0) == "met"
+    stopped = ["power slow_hot: ngspice: Error: Transient op failed, timestep too small",
+               "row active_power, met on the schematic: 14.0 mW (at most 16) at slow_hot"]
+    assert crossings.verdict(stopped, 0) == "failed"
+
+
 def test_nothing_printed_fails():
     assert crossings.verdict([], 0) == "failed"
     assert crossings.verdict(["garbled output"], 0) == "failed"
