@@ -142,7 +142,7 @@ table, with the state of the circuit that is committed here.
      - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.
      - The replica is a device-for-device copy of the detector with the same hold cap, det and rep are held at vss in PD and released together, and the comparator's det and rep inputs are equal devices.
      - wakeup at every corner, stored modes 4, 1, 2 and 3, with det - rep printed at the end of blanking
-     - Fixed. Stored mode 4 wakes in mode 4, with settling of 70.7 ns at typical and 65.4 ns at fast_hot and det - rep of 1.3 mV or less at the end of blanking (wakeup bench, extracted core).
+     - Fixed. Stored mode 4 wakes in mode 4. With the faster detector of design notes 2.5, the wakeup bench settles in 70.7, 79.8 and 65.4 ns at typical, slow_cold and fast_hot, with det - rep of 1.05 mV or less at the end of blanking (wakeup bench of commit 17bb86c, fast_hot in a copy of 666e619 with the same burst, extracted core).
    * - S3
      - major
      - S22 was near -1 dB in band, since Lc2's loss resistance faced 50 ohm through a series DC block.
@@ -160,7 +160,7 @@ table, with the state of the circuit that is committed here.
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Met, with little margin. Multi-finger instances in bias_mirror, comparator and ref_ladder, one shared mismatch-free thresholds run and shorter RF in the long benches brought the whole CI run of commit f9f774c to 159.2 core-minutes (40.3 minutes on 8 cores), against 160 for the sign-off. The agc runs take 13 to 25 minutes of analysis time each against 12, and each thresholds sample 2.1 to 2.9 minutes (design notes 3.6).
+     - Met, with little margin, in the CI run of commit 4489ad6 (161.2 core-minutes for the whole .ci/run, of which about 1.9 for set-up, tests, layout and the core's sign-off). Since then the faster detector and comparator cut a thresholds run to 107 to 154 s of CPU at slow_cold (against 124 to 175 s), while the flash ramp at 75 dB/us took 154 to 166 s a run against 90 to 150 s. The agc runs took 1340, 1725 and 916 s of analysis time at typical, slow_cold and fast_hot (the last stopped), with up to twelve runs sharing the 8 cores, against 720 s each (design notes 3.6, signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
