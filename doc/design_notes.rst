@@ -131,7 +131,8 @@ swung near 1 V. The first cut still carried rfmode=1 in the clamp, followers
 and replica, and the thresholds bench stopped at the detector output near
 -11 dBm at slow_cold. Every detector device now uses the plain model, and the
 detector's block run with a 170 mV step at c1 and the wakeup bench with its
--12 dBm burst ran to their ends at all three corners.
+-12 dBm burst ran to their ends at all three corners (the burst is -14 dBm
+since note 3.8).
 
 2.2 Replica offset from wide devices
 -----------------------------------
@@ -377,7 +378,8 @@ changes were made.
   2.5 dB apart and each mode must hold for two cycles, and its other RF
   steps were shortened (570 ns of RF against 700 ns). The wakeup burst is one
   clock cycle, the flash ramp 150 dB/us with a stop after the third trip, and
-  the power and power-down benches average over six cycles.
+  the power and power-down benches average over six cycles. Note 3.8 later
+  moved the agc, flash and thresholds ramps and the wakeup burst.
 - A run without RF costs little: the first 0.44 us of the agc bench (reset,
   clock and controller) took 8.4 s.
 
@@ -545,8 +547,8 @@ and -23.7 dBm of ramp level against -23.8 dBm without mismatch, and T3 at
 agc runs behind 30 samples and would not end within CI's two hours. The ramp
 then started at -28 dBm, after 25 ns without signal that give the detector's
 no-signal level, and rose at 100 dB/us to -14 dBm, 3 dB past the highest
-trip level. It now starts at -27 dBm and the run stops once the third
-comparator is set (note 3.6). The strong-input stop stays open in the
+trip level. It then started at -27 dBm, and since note 3.8 at -33 dBm, and
+the run stops once the third comparator is set (note 3.6). The strong-input stop stays open in the
 function row, whose ramp keeps its -8 dBm end. The trip levels lie above the
 static ones, because the detector and comparator lag the ramp (note 5.2).
 The deviations compare two runs of the same ramp, so the lag is common to

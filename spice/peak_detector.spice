@@ -53,16 +53,17 @@ XNB4    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 
 * ---------------------------------------------------------------------------
 * Clamp bias
 * ---------------------------------------------------------------------------
-* Five 8u/1u units over one 4u/1u unit at 40 times the follower density put
-* det near 0.1 V with no signal, just above the discharge sink's saturation
-* and low enough for the comparator tails at 1.08 V. Shared by detector and
-* replica, so its own mismatch cancels.
-XMS1    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
-XMS2    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
-XMS3    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
-XMS4    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
-XMS5    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA at the follower's density
-XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1        ; half width at 10 uA, sets det near 0.1 V
+* Five 8u/1u units over one 4u/1u unit at about 15 times the follower
+* density put det at 78 mV with no signal at slow_cold and 147 mV at
+* fast_hot, low enough for the comparator tails at 1.08 V. When cold the
+* discharge sinks sit near the edge of saturation, for detector and replica
+* alike. Shared by detector and replica, so its own mismatch cancels.
+XMS1    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
+XMS2    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
+XMS3    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
+XMS4    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
+XMS5    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
+XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1        ; half width at 10 uA, sets det's no-signal level
 XCB     bias   vss    cap_cmim w=10u l=10u                                  ; holds bias against the clamp's RF current
 
 * ---------------------------------------------------------------------------
