@@ -471,6 +471,53 @@ The agc runs stay over their budget. Nearly all of their time lies in the
 570 ns of RF, at 35 to 55 accepted points a cycle against 28 in the
 thresholds runs, and the cause of the difference is not known yet.
 
+The CI run of commit a255dbd, with the faster detector and comparator and
+the ramps of note 3.8, took 203.6 minutes of user and system time for the
+whole of .ci/run (53.8 minutes on 8 cores), against 160 core-minutes for
+the sign-off. Its runs took the following analysis times, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - thresholds, each of 30 samples, and the shared mismatch-free run
+     - 150 a sample
+     -
+     - 137 to 185 a sample (CPU), 161 shared
+     -
+   * - agc
+     - 720
+     - 1637
+     - 2105
+     - 1025, stopped at -10.9 dBm
+   * - wakeup
+     - 360
+     - 306
+     - 353
+     - 331
+   * - flash, and again with the swapped-taps fault
+     -
+     - 159, 168
+     - 169, 178
+     - 215, 225
+   * - power, pdcurrent
+     - 120 each
+     - 144
+     -
+     - 169
+
+Every run took longer than in the CI run of f9f774c, the power and
+pdcurrent runs by about half, although their decks did not change. The power bench of commit 4489ad6, run alone on the same machine
+after this CI run, took 135 s against 97 s in its own CI run, and the same
+bench of a255dbd 127 s, so the machine ran about 1.4 times slower than for
+the earlier runs. Scaled by that, the whole run would take about 146
+core-minutes, but the budget is not met as measured. The agc runs remain
+the largest part and stay over their budget.
+
 3.7 Fault that could catch nothing
 ----------------------------------
 

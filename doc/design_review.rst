@@ -160,7 +160,7 @@ table, with the state of the circuit that is committed here.
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Met, with little margin, in the CI run of commit 4489ad6 (161.2 core-minutes for the whole .ci/run, of which about 1.9 for set-up, tests, layout and the core's sign-off). Since then the faster detector and comparator cut a thresholds run to 107 to 154 s of CPU at slow_cold (against 124 to 175 s), while the flash ramp at 75 dB/us took 154 to 166 s a run against 90 to 150 s. The agc runs took 1340, 1725 and 916 s of analysis time at typical, slow_cold and fast_hot (the last stopped), with up to twelve runs sharing the 8 cores, against 720 s each (design notes 3.6, signoff/pending).
+     - Not met as measured. The CI run of commit a255dbd took 203.6 core-minutes for the whole .ci/run (53.8 minutes on 8 cores). The power bench of commit 4489ad6, whose own CI run took 161.2 core-minutes in all, took 135 s when rerun alone on the same machine against 97 s then, so the machine ran about 1.4 times slower, and the run would take about 146 core-minutes at the earlier speed. The agc runs took 1637, 2105 and 1025 s against 720 s each (design notes 3.6, signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
