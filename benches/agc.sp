@@ -85,6 +85,9 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 in a deck with an XSPICE device, which
+* doubles the RF time points, so this run takes the default of the other benches
+set xtrtol=7
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop
 tran 10p 7.7u 0 1n
