@@ -556,6 +556,41 @@ one clock cycle long as before. At fast_hot -14 and -15 dBm settled in
 65.4 ns with every stored mode restored, while -16 dBm did not reach mode 1
 (signoff sim of the wakeup bench in copies of commit 666e619).
 
+3.9 Tolerance cut by the cosim
+------------------------------
+
+The agc and wakeup runs resolved the RF with 28 to 110 points a cycle,
+against 12 to 22 in the thresholds runs at the same reltol and input level.
+A 500 ns piece of the agc run at typical, with the RF on from 450 ns, took
+28 points a cycle at -45 dBm, and 12 with the controller replaced by static
+kit buffers. The run kept 28 with the clock stopped, with the dac bridges
+replaced by sources or with the cosim model replaced by digital buffers, and
+a deck without any XSPICE device took 12 again. One adc_bridge on a DC node,
+or two digital inverters with no analog port, brought back 28. ngspice cuts
+trtol from 7 to 1 in any deck that holds an XSPICE device, prints that it
+does so, and takes the value of the variable xtrtol in its place.
+
+The agc deck sets xtrtol to 7, the value of every other bench. The wakeup
+deck sets 5, since with 7 its fast_hot run stopped in the stage-1 cascode
+(x34) 20 ns into the burst, the stop of note 6.1, while 2, 3, 4 and 5 ran
+through and settled in 65.2 to 65.8 ns at fast_hot. The agc run at
+typical then took 635 s and at slow_cold 861 s, against 1637 and 2105 s in
+the CI run of commit a255dbd, and met every checkpoint at both. Its steps
+came at -24.64, -21.31 and -16.87 dBm at typical and -26.86, -23.53 and
+-19.09 dBm at slow_cold, the step to mode 2 one clock cycle (1.1 dB of
+ramp) earlier than before. At fast_hot the run stopped in x34 at 0.922 us
+with trtol 7 and at 0.892 us with 5, as it did with 1, each time after the
+steps to modes 3, 2 and 1. With trtol 5 the wakeup runs took 133, 169 and
+155 s at typical, slow_cold and fast_hot, against 306, 353 and 331 s, and
+settled in 70.7, 79.8 and 65.5 ns. These are signoff sim runs of the two
+benches, five to eight runs sharing the 8 cores.
+
+Shorter RF in the agc run was tried as well. A copy that started the slow
+ramp at -32 dBm, reached -8 dBm at 0.90 us and returned at -12 dBm for one
+clock cycle stopped at slow_cold in x34 at 1.853 us, 3 ns into the return,
+and a copy with the slow part at 50 dB/us stopped at fast_hot at 0.814 us,
+in the slow part. The agc stimulus was therefore left as it was.
+
 4 Controller
 ============
 
