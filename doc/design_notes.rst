@@ -283,6 +283,23 @@ from -36 dBm moved from -26.2, -22.6 and -18.3 dBm to -27.4, -23.9 and
 the larger devices, so T1 now also lies over the 1.0 mV budget. Its
 hysteresis is 6.3 to 10.2 mV.
 
+2.14 Mirror compliance
+----------------------
+
+The architecture allows the low-voltage mirror outputs 0.25 V of
+compliance. A DC sweep of the detector and comparator sinks together, every
+leg on and the RF-side sinks held at 1.0 V (benches/blocks/mirror_compliance.sp,
+run in build/blocks/mirror_compliance/), keeps each of them within 1% of its
+10 uA at 0.6 V down to 0.30, 0.28 and 0.36 V at typical, slow_cold and
+fast_hot. The hv cascode's gate sits one Vgs above the 0.17 V that XRV
+leaves under the bias units, so a sink leaves saturation near 0.17 V plus
+the cascode's saturation voltage. The operating point of the analog top in
+mode 4 without RF (the flash deck's netlist, extracted core) puts the
+detector pin at 0.39 V and the comparator pins at 0.51 V at slow_cold, and at
+0.73 and 0.88 V at fast_hot, so every sink keeps 0.11 V or more above its
+compliance. The budget miss was left open. A smaller drop under the units
+would leave the 4u/2u bias fingers less drain voltage, and it was not tried.
+
 3 Benches
 =========
 
