@@ -535,6 +535,51 @@ the earlier runs. Scaled by that, the whole run would take about 146
 core-minutes, but the budget is not met as measured. The agc runs remain
 the largest part and stay over their budget.
 
+The CI run of commit 7a09904, with the agc and wakeup decks' trtol of note
+3.9, took 137.3 minutes of user and system time for the whole of .ci/run
+(31.9 minutes on 8 cores), within the 160 core-minutes of the sign-off. Its
+runs took the following analysis times, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget a run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - thresholds, each of 30 samples, and the shared mismatch-free run
+     - 150 a sample
+     -
+     - 118 to 156 a sample, 117 shared
+     -
+   * - agc
+     - 720
+     - 751
+     - 1018
+     - 468, stopped at 0.922 us
+   * - wakeup
+     - 360
+     - 148
+     - 182
+     - 169
+   * - flash, and again with the swapped-taps fault
+     -
+     - 150, 149
+     - 142, 150
+     - 182, 179
+   * - power, pdcurrent
+     - 120 each
+     - 134
+     -
+     - 164
+
+The whole run meets its budget. The agc runs at typical and slow_cold stay
+over their 720 s, one thresholds sample (7, 156 s) lies over its 150 s, and
+power and pdcurrent lie over their 120 s. These times were taken with eight
+to eleven runs sharing the 8 cores: the agc run at typical took 635 s, and
+at slow_cold 861 s, in signoff sim runs of five to eight runs (note 3.9).
+
 3.7 Fault that could catch nothing
 ----------------------------------
 

@@ -142,7 +142,7 @@ table, with the state of the circuit that is committed here.
      - A macro stored in mode 4 woke into mode 3, because the replica ran at four times the detector's current with the same hold capacitance and det - rep overshot past blanking.
      - The replica is a device-for-device copy of the detector with the same hold cap, det and rep are held at vss in PD and released together, and the comparator's det and rep inputs are equal devices.
      - wakeup at every corner, stored modes 4, 1, 2 and 3, with det - rep printed at the end of blanking
-     - Fixed. Stored mode 4 wakes in mode 4. With the faster detector of design notes 2.5, the wakeup bench settles in 70.7, 79.8 and 65.4 ns at typical, slow_cold and fast_hot, with det - rep of 1.05 mV or less at the end of blanking (wakeup bench of commit 17bb86c, fast_hot in a copy of 666e619 with the same burst, extracted core).
+     - Fixed. Stored mode 4 wakes in mode 4. With the faster detector of design notes 2.5, the wakeup bench settles in 70.7, 79.8 and 65.5 ns at typical, slow_cold and fast_hot, with det - rep of 1.05 mV or less at the end of blanking (CI run of commit 7a09904, extracted core).
    * - S3
      - major
      - S22 was near -1 dB in band, since Lc2's loss resistance faced 50 ohm through a series DC block.
@@ -154,13 +154,13 @@ table, with the state of the circuit that is committed here.
      - The agc run stopped at fast_hot near -8 dBm.
      - The device and cause are found with a stripped core bench (section 6 of the design notes).
      - function at every corner
-     - Open. The stop is in the npn13G2 of the extracted core at strong input (design notes 6.1), after four recorded groups of attempts. In the agc run of commit 666e619 at fast_hot it came at 0.936 us, near -10.9 dBm, after modes 3, 2 and 1 were taken in order, and typical missed no checkpoint. The flash bench ramps at 75 dB/us, so its third trip comes before the stop at every corner, and the swapped-taps fault is caught at all three. The wakeup burst is -14 dBm, since -12 dBm stopped at fast_hot with the faster detector (design notes 3.8).
+     - Open. The stop is in the npn13G2 of the extracted core at strong input (design notes 6.1), after four recorded groups of attempts. In the CI run of commit 7a09904 the agc run at fast_hot stopped in x34, the stage-1 cascode, at 0.922 us, near -13.6 dBm, 2 ns into the ramp's fast part towards -8 dBm; a signoff sim run of the same deck stopped at the same time after modes 3, 2 and 1 were taken in order at -22.4, -19.1 and -15.8 dBm. Typical and slow_cold missed no checkpoint. The flash bench ramps at 75 dB/us, so its third trip comes before the stop at every corner, and the swapped-taps fault is caught at all three. The wakeup burst is -14 dBm, since -12 dBm stopped at fast_hot with the faster detector (design notes 3.8).
    * - S5
      - major
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Not met as measured. The CI run of commit a255dbd took 203.6 core-minutes for the whole .ci/run (53.8 minutes on 8 cores). The power bench of commit 4489ad6, whose own CI run took 161.2 core-minutes in all, took 135 s when rerun alone on the same machine against 97 s then, so the machine ran about 1.4 times slower, and the run would take about 146 core-minutes at the earlier speed. The agc runs took 1637, 2105 and 1025 s against 720 s each (design notes 3.6, signoff/pending).
+     - Met. The CI run of commit 7a09904 took 137.3 core-minutes for the whole .ci/run (31.9 minutes on 8 cores), after the agc and wakeup decks restored the trtol that ngspice cuts in a deck with an XSPICE device (design notes 3.9). The agc runs at typical and slow_cold still took 751 and 1018 s against 720 s each, with eight to eleven runs sharing the cores (design notes 3.6, signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.

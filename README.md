@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the CI run of commit a255dbd (`bash .ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on both configurations), unless a row says otherwise. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run of CI prints its figures in build/signoff/sniffhold/spec/table.md.
+The figures below come from the CI run of commit 7a09904 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on both configurations), unless a row says otherwise. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run of CI prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -30,10 +30,10 @@ The figures below come from the CI run of commit a255dbd (`bash .ci/run` in a fr
 | Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
 | NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.82 | 1.47 | 2.08 | noise, extracted core |
 | Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 21.7 | 23.3 | 20.4 | core (signoff/lna_core.toml), extracted core |
-| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.7 | 79.8 | 65.4 | wakeup, extracted core |
-| det - rep at the end of blanking, worst stored mode (mV) | | 1.05 | 0.91 | 0.89 | wakeup, extracted core |
-| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | no figure, the run stops at 0.936 us, near -10.9 dBm | agc, extracted core |
-| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -24.6, -20.2, -16.9 | -26.9, -22.4, -19.1 | -22.4, -19.1, -14.7 before the stop (signoff sim of commit 666e619) | agc, extracted core |
+| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.7 | 79.8 | 65.5 | wakeup, extracted core |
+| det - rep at the end of blanking, worst stored mode (mV) | | 1.05 | 0.91 | 0.90 | wakeup, extracted core |
+| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | no figure, the run stops at 0.922 us, near -13.6 dBm | agc, extracted core |
+| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -24.6, -21.3, -16.9 | -26.9, -23.5, -19.1 | -22.4, -19.1, -15.8 before the stop (signoff sim of commit d503f0c) | agc, extracted core |
 | Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
 | Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -26.0, -22.5, -18.5 | -28.4, -24.8, -20.6 | -24.1, -20.7, -16.8 | flash, extracted core |
 | Active power, mode 4 (mW) | at most 16 | 14.5 | | | power, extracted core |
@@ -41,7 +41,7 @@ The figures below come from the CI run of commit a255dbd (`bash .ci/run` in a fr
 | Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.60, 0.45, 0.48 | | thresholds, extracted core |
 | Thresholds without mismatch, 10 dB/us ramp, T1, T2, T3 (dBm) | | | -31.2, -27.6, -23.3 | | thresholds at 10 dB/us, samples 1 to 3, signoff sim of commit 45335b3 (design notes 5.2), extracted core |
 
-The 100 dB/us ramp of the thresholds rows trips 3.65 to 3.69 dB above a 10 dB/us ramp, and on three samples its deviations lie within 0.035 dB of the slow ramp's (design notes 5.2). The planted swapped-taps fault gives one order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints. The transient stop behind the fast_hot failure of the gain-mode sequence is described in the design notes. The CI run took 203.6 core-minutes in all (53.8 minutes on 8 cores), over the 160 core-minutes budgeted for the sign-off (design notes 3.6).
+The 100 dB/us ramp of the thresholds rows trips 3.65 to 3.69 dB above a 10 dB/us ramp, and on three samples its deviations lie within 0.035 dB of the slow ramp's (design notes 5.2). The planted swapped-taps fault gives one order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints. The transient stop behind the fast_hot failure of the gain-mode sequence is described in the design notes. The CI run took 137.3 core-minutes in all (31.9 minutes on 8 cores), within the 160 core-minutes budgeted for the sign-off; the agc runs at typical and slow_cold stay over their own 720 s (design notes 3.6).
 
 The drawn core measures 472 x 121 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
