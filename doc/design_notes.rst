@@ -641,8 +641,8 @@ the CI run of commit a255dbd, and met every checkpoint at both. Its steps
 came at -24.64, -21.31 and -16.87 dBm at typical and -26.86, -23.53 and
 -19.09 dBm at slow_cold, the step to mode 2 one clock cycle (1.1 dB of
 ramp) earlier than before. At fast_hot the run stopped in x34 at 0.922 us
-with trtol 7 and at 0.892 us with 5, as it did with 1, each time after the
-steps to modes 3, 2 and 1. With trtol 5 the wakeup runs took 133, 169 and
+with trtol 7, at 0.892 us with 5 and at 0.934 us with 3, as it did with 1,
+each time after the steps to modes 3, 2 and 1. With trtol 5 the wakeup runs took 133, 169 and
 155 s at typical, slow_cold and fast_hot, against 306, 353 and 331 s, and
 settled in 70.7, 79.8 and 65.5 ns. These are signoff sim runs of the two
 benches, five to eight runs sharing the 8 cores.
