@@ -86,7 +86,7 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 in a deck with an XSPICE device, which
-* doubles the RF time points, so this run takes the default of the other benches
+* more than doubles the RF time points (28 against 12 a cycle), so this run takes the default of the other benches
 set xtrtol=7
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop

@@ -79,7 +79,7 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 in a deck with an XSPICE device, which
-* doubles the RF time points. With 7 the fast_hot run stopped in the
+* more than doubles the RF time points (28 against 12 a cycle). With 7 the fast_hot run stopped in the
 * stage-1 cascode during the burst, so this run takes 5.
 set xtrtol=5
 save v(mode0) v(mode1) v(xdut.xana.vdet) v(xdut.xana.vrep) l.xdut.xana.xlc1.lcoil#branch l.xdut.xana.xlc2.lcoil#branch

@@ -300,6 +300,24 @@ detector pin at 0.39 V and the comparator pins at 0.51 V at slow_cold, and at
 compliance. The budget miss was left open. A smaller drop under the units
 would leave the 4u/2u bias fingers less drain voltage, and it was not tried.
 
+2.15 Detector swing at T1 over the corners
+-----------------------------------------
+
+The architecture asks for at least 90 mV at c1 and a detector change of at
+least 70 mV at T1. The 10 dB/us ramp from -40 dBm of note 5.2 was run at
+typical and fast_hot on samples 1 and 2 (`THRESHOLDS_RATE_DB_US=10
+THRESHOLDS_START_DBM=-40 signoff sim signoff/sniffhold.toml thresholds
+--corner typical --samples 2`, and the same at fast_hot, on commit 4d1338d,
+extracted core). At T1 c1 was 125.5 and 125.7 mV at typical and 134.2 and
+134.7 mV at fast_hot, and det had moved 85.3 to 86.4 mV and 83.3 to 85.2 mV.
+With the 114 to 116 mV and 85 to 87 mV of slow_cold (note 5.2) both limits
+hold at the three corners. The detector's change at T1 is set by tap1 - ref and the
+comparator, so it moves little over the corners; the weaker detector at
+fast_hot asks for more c1 instead. The mismatch-free levels were T1 -29.05,
+T2 -25.48 and T3 -21.44 dBm at typical, and -27.42, -23.90 and -19.98 dBm at
+fast_hot, against the -26, -22 and -18 dBm planned at typical. Each run took
+1041 to 1408 s.
+
 3 Benches
 =========
 

@@ -52,7 +52,7 @@ XMV     pm     ibias   vss    vss    sg13_lv_nmos w=8u   l=2u    ng=2      ; 20 
 XPM1    pm     pm      vdd    vdd    sg13_lv_pmos w=8u   l=1u    ng=1      ; 20 uA diode, W/L 8 for headroom
 XPM2    vcasc  pm      vdd    vdd    sg13_lv_pmos w=8u   l=1u    ng=1      ; 1:1 copy into the cascode diode
 XHV     vcasc  vcasc   vx     vss    sg13_hv_nmos w=20u  l=0.5u  ng=1 m=2  ; two cascode units at 10 uA each
-XRV     vx     vss     vss    rppd w=1u l=26u b=0                          ; 0.17 V under the units, 0.25 V compliance
+XRV     vx     vss     vss    rppd w=1u l=26u b=0                          ; 0.17 V under the units, sinks keep 1% to 0.28-0.36 V
 
 * ---------------------------------------------------------------------------
 * Reference

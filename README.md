@@ -39,7 +39,8 @@ The figures below come from the CI run of commit 7a09904 (`bash .ci/run` in a fr
 | Active power, mode 4 (mW) | at most 16 | 14.5 | | | power, extracted core |
 | Power-down current (uA) | below 10 (stretch) | | | 7.5 | pdcurrent, extracted core |
 | Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.60, 0.45, 0.48 | | thresholds, extracted core |
-| Thresholds without mismatch, 10 dB/us ramp, T1, T2, T3 (dBm) | | | -31.2, -27.6, -23.3 | | thresholds at 10 dB/us, samples 1 to 3, signoff sim of commit 45335b3 (design notes 5.2), extracted core |
+| Thresholds without mismatch, 10 dB/us ramp, T1, T2, T3 (dBm) | | -29.1, -25.5, -21.4 | -31.2, -27.6, -23.3 | -27.4, -23.9, -20.0 | thresholds at 10 dB/us, signoff sim of commit 45335b3 at slow_cold and of 4d1338d at typical and fast_hot (design notes 5.2 and 2.15), extracted core |
+| c1 amplitude and detector change at T1, 10 dB/us ramp (mV) | at least 90 and 70 (architecture budget) | 125.5 to 125.7, 85.3 to 86.4 | 114 to 116, 85 to 87 | 134.2 to 134.7, 83.3 to 85.2 | the same runs, samples 1 to 3 at slow_cold and 1 and 2 at the others, extracted core |
 
 The 100 dB/us ramp of the thresholds rows trips 3.65 to 3.69 dB above a 10 dB/us ramp, and on three samples its deviations lie within 0.035 dB of the slow ramp's (design notes 5.2). The planted swapped-taps fault gives one order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints. The transient stop behind the fast_hot failure of the gain-mode sequence is described in the design notes. The CI run took 137.3 core-minutes in all (31.9 minutes on 8 cores), within the 160 core-minutes budgeted for the sign-off; the agc runs at typical and slow_cold stay over their own 720 s (design notes 3.6).
 
