@@ -10,6 +10,7 @@ all: rtl
 
 include synth/rtl.mk
 include layout/layout.mk
+include burst/burst.mk
 
 setup:
 	bash scripts/setup.sh

@@ -22,6 +22,10 @@ ibl4   ibl4    vss    80u
 rbl1   ibl1    vcc    1g
 rbl2   ibl2    vcc    1g
 
+* decoder lines in mode 4: legs 1 and 2 held off, steering off
+vhold  hold_hi 0      {vdd}
+vlow   hold_lo 0      0
+
 * ---------------------------------------------------------------------------
 * RF path, coils as in the macro
 * ---------------------------------------------------------------------------
@@ -30,9 +34,9 @@ xle    e1      vss    vss    coil l=0.335n cp=10f
 xlc1   c1      vcc    vss    coil l=1.35n  cp=20f
 xlc2   c2      vcc    vss    coil l=2.1n   cp=20f
 xlout  out     rfout  vss    coil l=0.5n   cp=15f
-xcore  b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4      lna_core
+xcore  b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4 sbias  lna_core
 xhbias ibs1 ibs2 ibl1 ibl2 ibl4 ref1 refs refl1 refl2 refl4
-+      pd vcc vss                                             hbt_bias
++      pd hold_hi hold_hi hold_lo hold_lo hold_hi sbias vcc vss  hbt_bias
 
 vp1    rfin    0      dc 0 ac 1 portnum 1 z0 50
 vp2    rfout   0      dc 0 ac 1 portnum 2 z0 50

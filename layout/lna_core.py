@@ -196,6 +196,8 @@ class Drawing:
 # below. Each terminal is brought out to Metal3: collector bus at +4.2..+6.0,
 # base at -6.0..-4.2, emitter as a Metal2..Metal4 pad on the device.
 BUS_IN, BUS_OUT = 4.2, 6.0
+# stage-2 collector bus, Metal3 and Metal4 from +4.2
+Q2C_WIDTH = 3.6
 
 
 def npn_row(draw, npn, xs, y, mirror, collector_bus=True, base_bus=True, emitter_pad=True):
@@ -218,6 +220,14 @@ def npn_row(draw, npn, xs, y, mirror, collector_bus=True, base_bus=True, emitter
     if base_bus:
         draw.rect("M3", *place.box(ends[0], -BUS_OUT, ends[1], -BUS_IN))
     return place, ends
+
+
+def spread(count, slots, first, pitch):
+    """Centres of count equal groups of adjacent slots, the first slot centred on first."""
+    if count < 1 or slots % count:
+        raise SystemExit(f"lna_core: {count} devices can't share {slots} slots equally")
+    group = slots // count
+    return [snap(first + (index * group + (group - 1) / 2) * pitch) for index in range(count)]
 
 
 def emitter_tree(draw, npn, xs, y, mirror):
@@ -364,25 +374,39 @@ def build(out):
     draw.label("ref1", "M1", rf1_x + lx0, rf1_y + ly0 - 2.0, rf1_x + lx1, rf1_y + ly0 - 1.0)
 
     # -----------------------------------------------------------------------
-    # Stage 1 cascode
+    # Stage 1 cascode and steering cascode
     # -----------------------------------------------------------------------
     qc1 = group(r"xqc1_\d+")
+    qs1 = group(r"xqs1_\d+")
     npnc1 = npn_of(qc1[0])
+    npns1 = npn_of(qs1[0])
+    if len(qc1) % 2 or len(qs1) % 4:
+        raise SystemExit(f"lna_core: {len(qc1)} cascodes and {len(qs1)} steering devices do not fill 2 and 4 rows")
     q1c_x = array_ends[1] + 2.0
+    half = len(qc1) // 2
+    pitch_c1 = npnc1.width + 1.5
+    pitch_s1 = npns1.width + 1.5
+    xc1 = [q1c_x + 4.0 - npnc1.extent[0] + i * pitch_c1 for i in range(half)]
+    xs1 = [q1c_x + 4.0 - npns1.extent[0] + i * pitch_s1 for i in range(len(qs1) // 4)]
+    cascode_y = [0.5 * row_pitch, -0.5 * row_pitch]
+    steer_y = 2 * (0.5 * row_pitch + BUS_OUT) + 1.0
+    steer_rows = [steer_y + 0.5 * row_pitch, steer_y - 0.5 * row_pitch,
+                  -steer_y + 0.5 * row_pitch, -steer_y - 0.5 * row_pitch]
+    steer_mirror = [True, False, True, False]
+
+    # q1c strap from the array's collector buses to every emitter row
+    q1c_reach = steer_rows[0] + 0.45
     draw.rect("M3", array_ends[1], collector_y[0] - 0.9, q1c_x + 1.0, collector_y[0] + 0.9)
     draw.rect("M3", array_ends[1], collector_y[1] - 0.9, q1c_x + 1.0, collector_y[1] + 0.9)
     for y in collector_y:
         draw.cuts("M4", q1c_x, y - 0.9, q1c_x + 1.0, y + 0.9)
-    draw.rect("M4", q1c_x, collector_y[1] - 0.9, q1c_x + 1.0, collector_y[0] + 0.9)
+    draw.rect("M4", q1c_x, -q1c_reach, q1c_x + 2.0, q1c_reach)
     draw.label("q1c", "M4", q1c_x, -1.0, q1c_x + 1.0, 1.0)
 
-    half = len(qc1) // 2
-    pitch_c1 = npnc1.width + 1.5
-    xc1 = [q1c_x + 4.0 - npnc1.extent[0] + i * pitch_c1 for i in range(half)]
-    cascode_y = [0.5 * row_pitch, -0.5 * row_pitch]
+    # main cascode
     cascode_ends = None
     for y, mirror in zip(cascode_y, (True, False)):
-        place, cascode_ends = npn_row(draw, npnc1, xc1, y, mirror)
+        _, cascode_ends = npn_row(draw, npnc1, xc1, y, mirror)
         draw.rect("M4", q1c_x, y - 0.45, cascode_ends[1] - 3.0, y + 0.45)
     # cb1 buses at the outer edges, joined on Metal2 at the right end
     cb1_y = [cascode_y[0] + BUS_IN + 0.9, cascode_y[1] - BUS_IN - 0.9]
@@ -391,6 +415,27 @@ def build(out):
         draw.rect("M3", cascode_ends[1] - 1.0, y - 0.9, cb1_x + 1.0, y + 0.9)
         draw.cuts("M3", cb1_x, y - 0.9, cb1_x + 1.0, y + 0.9)
     draw.rect("M2", cb1_x, cb1_y[1] - 0.9, cb1_x + 1.0, cb1_y[0] + 0.9)
+
+    # steering cascode, a pair of rows above the main pair and one below
+    steer_ends = None
+    for y, mirror in zip(steer_rows, steer_mirror):
+        _, steer_ends = npn_row(draw, npns1, xs1, y, mirror)
+        draw.rect("M4", q1c_x, y - 0.45, steer_ends[1] - 3.0, y + 0.45)
+    # cbs buses joined on Metal2 between the q1c strap and the rows
+    cbs_y = [y + (BUS_IN + 0.9 if mirror else -BUS_IN - 0.9) for y, mirror in zip(steer_rows, steer_mirror)]
+    cbs_x = q1c_x + 2.5
+    cbs_riser = (q1c_x + 2.0, cbs_y[0] + 1.4, q1c_x + 4.0, cbs_y[0] + 3.4)
+    for y in cbs_y:
+        draw.rect("M3", cbs_x, y - 0.9, steer_ends[0] + 1.0, y + 0.9)
+        draw.cuts("M3", cbs_x, y - 0.9, cbs_x + 1.0, y + 0.9)
+    draw.rect("M2", cbs_x, min(cbs_y) - 0.9, cbs_x + 1.0, cbs_riser[3])
+    draw.stack("M2", "TM1", *cbs_riser)
+    # steering collectors to a Topmetal1 riser at the right end
+    vcc_x = steer_ends[1] + 1.0
+    for y in (steer_y, -steer_y):
+        draw.rect("M3", steer_ends[1] - 1.0, y - 0.9, vcc_x + 3.0, y + 0.9)
+        draw.stack("M3", "TM1", vcc_x, y - 0.9, vcc_x + 3.0, y + 0.9)
+    draw.rect("TM1", vcc_x, -steer_y - 0.9, vcc_x + 3.0, steer_y + 0.9)
 
     c1_left = cascode_ends[0]
 
@@ -420,11 +465,11 @@ def build(out):
             refs.append(name)
 
     unit_pitch = couple.size + 4.6
-    x2 = cb1_x + 12.0
+    x2 = vcc_x + 10.0
     cap_bottom = 3.0
     cap_top = cap_bottom + couple.size
     y_b = cap_top + 11.5
-    vss_bus = (y_b - 8.6, y_b - 7.0)
+    vss_bus = (y_b - 8.6, y_b - 4.0)
     ref_y = {name: -3.4 - 1.5 * index for index, name in enumerate(refs)}
     xs2 = []
     for slot, n in enumerate(order):
@@ -504,9 +549,14 @@ def build(out):
     for name, y in ref_y.items():
         draw.rect("M2", x2, y - 0.4, row2_end, y + 0.4)
         draw.label(name, "M2", row2_end - 2.0, y - 0.4, row2_end, y + 0.4)
+    # Extraction gives no wire resistance, so the collector and ground buses
+    # are sized by hand for the 4 mA of mode 4 and the cascodes are spread.
     _, row2_ends = npn_row(draw, npn2, xs2, y_b, False, base_bus=False, emitter_pad=False)
+    q2c_bus = (y_b + BUS_IN, y_b + BUS_IN + Q2C_WIDTH)
+    draw.stack("M3", "M4", row2_ends[0], q2c_bus[0], row2_ends[1], q2c_bus[1])
     draw.label("q2c", "M3", row2_ends[0], y_b + BUS_IN, row2_ends[0] + 2.0, y_b + BUS_OUT)
-    draw.rect("M3", x2 - 4.0, vss_bus[0], row2_end + 4.0, vss_bus[1])
+    draw.stack("M3", "TM1", x2 - 4.0, vss_bus[0], row2_end + 4.0, vss_bus[1])
+    draw.label("vss", "M3", x2 - 4.0, vss_bus[0], x2 - 2.0, vss_bus[1])
 
     # c1: cascode bus up to the Topmetal1 bus under the coupling caps
     draw.rect("M3", c1_left, -0.9, x2 - 2.0, 0.9)
@@ -519,14 +569,15 @@ def build(out):
     # -----------------------------------------------------------------------
     qc2 = group(r"xqc2_\d+")
     npnc2 = npn_of(qc2[0])
-    y_a = y_b + 2 * BUS_OUT + 1.0
-    pitch_c2 = npnc2.width + 1.5
-    xc2 = [x2 + 10.0 - npnc2.extent[0] + i * pitch_c2 for i in range(len(qc2))]
+    y_a = q2c_bus[1] + 1.0 + BUS_OUT
+    centres = spread(len(qc2), len(order), x2 + couple.size / 2, unit_pitch)
+    xc2 = [centre - npnc2.centre for centre in centres]
+    if min(b - a for a, b in zip(xc2, xc2[1:])) < npnc2.width + 1.5:
+        raise SystemExit("lna_core: the stage-2 cascodes do not fit over their unit slots")
     _, cascode2_ends = npn_row(draw, npnc2, xc2, y_a, False)
+    ex0, _, ex1, _ = npnc2.emitter
     for x in xc2:
-        centre = x + npnc2.centre
-        draw.rect("M4", centre - 1.0, y_b + BUS_IN, centre + 1.0, y_a)
-        draw.cuts("M4", centre - 1.0, y_b + BUS_IN, centre + 1.0, y_b + BUS_OUT)
+        draw.rect("M4", x + ex0, q2c_bus[0], x + ex1, y_a)
     c2_bus = (y_a + BUS_IN, y_a + BUS_OUT)
     cb2_bus = (y_a - BUS_OUT, y_a - BUS_IN)
     draw.label("c2", "M3", cascode2_ends[0], c2_bus[0], cascode2_ends[0] + 2.0, c2_bus[1])
@@ -548,23 +599,39 @@ def build(out):
         draw.stack("M1", "TM1", x + hx0, y + hy1 + 1.0, x + hx1, y + hy1 + 3.0)
         return (x + hx0, y + hy1 + 3.0, x + hx1)
 
-    rail_ends = []
+    rail_ends = [(vcc_x, steer_y + 2.9, vcc_x + 3.0)]
 
-    # cb1: cap above the stage-1 cascode
+    # cb1 and cbs: caps side by side above the stage-1 cascode
     cb1 = mim_of("xcb1", placed)
+    cbs = mim_of("xcbs", placed)
+    caps1_bottom = cbs_riser[3] + 1.5
     cb1_right = cascode_ends[1] + 2.0
-    cb1_bottom = cb1_y[0] + 2.5
-    cb1_box = (cb1_right - cb1.size, cb1_bottom, cb1_right, cb1_bottom + cb1.size)
-    draw.put(cb1, Place(cb1_box[0] - cb1.bottom[0], cb1_bottom - cb1.bottom[1]))
+    cb1_box = (cb1_right - cb1.size, caps1_bottom, cb1_right, caps1_bottom + cb1.size)
+    cbs_box = (cb1_box[0] - 3.0 - cbs.size, caps1_bottom, cb1_box[0] - 3.0, caps1_bottom + cbs.size)
+    if cbs_box[2] < cbs_riser[2] + 0.6:
+        raise SystemExit("lna_core: the cbs riser misses its cap")
+    draw.put(cb1, Place(cb1_box[0] - cb1.bottom[0], caps1_bottom - cb1.bottom[1]))
+    draw.put(cbs, Place(cbs_box[0] - cbs.bottom[0], caps1_bottom - cbs.bottom[1]))
     draw.stack("M3", "TM1", cascode_ends[1] - 3.0, cb1_y[0] - 0.9, cascode_ends[1], cb1_y[0] + 0.9)
-    draw.rect("TM1", cascode_ends[1] - 3.0, cb1_y[0] - 0.9, cascode_ends[1], cb1_bottom + 3.0)
+    draw.rect("TM1", cascode_ends[1] - 3.0, cb1_y[0] - 0.9, cascode_ends[1], caps1_bottom + 3.0)
+    draw.rect("TM1", cbs_riser[0], cbs_riser[1], cbs_riser[2], caps1_bottom + 3.0)
+    caps1_mid = caps1_bottom + cb1.size / 2
+    draw.rect("M5", cbs_box[2] - 1.0, caps1_mid - 2.0, cb1_box[0] + 1.0, caps1_mid + 2.0)
     rs1 = rppd_of("xrs1", placed)
     rs1_mid = (cb1_box[0] + cb1_box[2]) / 2
     draw.rect("TM1", rs1_mid - 2.0, cb1_box[3] - 3.0, rs1_mid + 2.0, cb1_box[3] + 3.5)
     rail_ends.append(resistor_up(rs1, rs1_mid, cb1_box[3] + 1.5))
-    draw.rect("M5", cb1_box[2] - 1.0, vss_bus[0], x2 - 1.0, vss_bus[1])
+    rss = rppd_of("xrss", placed)
+    rss_mid = (cbs_box[0] + cbs_box[2]) / 2
+    draw.rect("TM1", rss_mid - 2.0, cbs_box[3] - 3.0, rss_mid + 2.0, cbs_box[3] + 3.5)
+    sbias_end = resistor_up(rss, rss_mid, cbs_box[3] + 1.5)
 
-    # substrate ties above and below the input array, fed from cb1's plate
+    # stage-2 ground over to cb1's plate
+    drop_x = (cb1_box[2] - 4.0, cb1_box[2] - 1.0)
+    draw.rect("M5", drop_x[0], vss_bus[0], x2 - 1.0, vss_bus[1])
+    draw.rect("M5", drop_x[0], vss_bus[0], drop_x[1], caps1_bottom + 1.0)
+
+    # substrate ties above and below the input array, fed from cbs's plate
     tie_in = row_y[0] + BUS_OUT + 2.0
     tie_x = (array_ends[0] - 4.0, array_ends[1])
     tap = Resistor(kit.cell("ptap1", {"w": f"{snap(tie_x[1] - tie_x[0] - 1.0)}u", "l": "1u"}))
@@ -573,27 +640,9 @@ def build(out):
         draw.put(tap, Place(tie_x[0] + 0.5, y0 + 0.2))
         draw.stack("M1", "M5", tie_x[0], y0, tie_x[1], y1)
     draw.rect("M4", tie_x[0], -tie_in - 1.4, tie_x[0] + 2.0, tie_in + 1.4)
-    draw.rect("M5", tie_x[1] - 1.0, tie_in, cb1_box[0] + 1.0, tie_in + 1.4)
-    draw.stack("M3", "M5", x2 - 4.0, vss_bus[0], x2 - 1.0, vss_bus[1])
-
-    # cb2: cap right of the stage-2 cascode, over the end of the unit row
-    cb2 = mim_of("xcb2", placed)
-    cb2_box = (row2_end + 4.0 - cb2.size, y_b + BUS_OUT + 1.5, row2_end + 4.0, y_b + BUS_OUT + 1.5 + cb2.size)
-    if cb2_box[0] < cascode2_ends[1] + 8.0:
-        raise SystemExit("lna_core: the stage-2 cascode row runs into cb2")
-    draw.put(cb2, Place(cb2_box[0] - cb2.bottom[0], cb2_box[1] - cb2.bottom[1]))
-    draw.rect("M3", cascode2_ends[1] - 1.0, cb2_bus[0], cascode2_ends[1] + 3.0, cb2_bus[1])
-    draw.stack("M3", "TM1", cascode2_ends[1], cb2_bus[0], cascode2_ends[1] + 3.0, cb2_bus[1])
-    draw.rect("TM1", cascode2_ends[1], cb2_bus[0], cb2_box[0] + 3.0, cb2_bus[1])
-    rs2 = rppd_of("xrs2", placed)
-    rs2_mid = (cb2_box[0] + cb2_box[2]) / 2
-    draw.rect("TM1", rs2_mid - 2.0, cb2_box[3] - 3.0, rs2_mid + 2.0, cb2_box[3] + 3.5)
-    rail_ends.append(resistor_up(rs2, rs2_mid, cb2_box[3] + 1.5))
-    vss_strap = (row2_end + 1.0, row2_end + 4.0)
-    draw.rect("M3", row2_end, vss_bus[0], vss_strap[1], vss_bus[1])
-    draw.stack("M3", "M5", vss_strap[0], vss_bus[0], vss_strap[1], vss_bus[1])
-    draw.rect("M5", vss_strap[0], vss_bus[0], vss_strap[1], cb2_box[1] + 1.0)
-    draw.label("vss", "M3", x2 - 4.0, vss_bus[0], x2 - 2.0, vss_bus[1])
+    if cbs_box[0] > tie_x[1] - 8.0:
+        raise SystemExit("lna_core: the tie riser misses cbs")
+    draw.rect("M5", tie_x[1] - 8.0, tie_in, tie_x[1] - 2.0, caps1_bottom + 1.0)
 
     # output series cap above the stage-2 cascode, shunt above it
     cout = mim_of("xcout", placed)
@@ -608,6 +657,7 @@ def build(out):
     rail_ends.append(resistor_up(rsh, cout_mid, cout_box[3] + 1.5))
 
     # supply bypass on the right
+    vss_strap = (row2_end + 1.0, row2_end + 4.0)
     cdec = mim_of("xcdec", placed)
     cdec_box = (vss_strap[1] + 4.0, vss_bus[1] - cdec.size + 8.0, vss_strap[1] + 4.0 + cdec.size, vss_bus[1] + 8.0)
     draw.put(cdec, Place(cdec_box[0] - cdec.bottom[0], cdec_box[1] - cdec.bottom[1]))
@@ -621,14 +671,38 @@ def build(out):
         else:
             draw.stack("M5", "TM1", cdec_box[0], strip[0], cdec_box[0] + 2.0, strip[1])
             draw.rect("M5", cdec_box[0], strip[0], cdec_box[0] + 2.0, cdec_box[1] + 1.0)
+
+    # cb2: cap above the supply bypass, its plate joined to the bypass's
+    cb2 = mim_of("xcb2", placed)
+    cb2_box = (cdec_box[0], cdec_box[3] + 3.0, cdec_box[0] + cb2.size, cdec_box[3] + 3.0 + cb2.size)
+    if not cb2_box[1] + 1.0 < cb2_bus[0] < cb2_box[3] - 3.0:
+        raise SystemExit("lna_core: the cb2 bus misses its cap")
+    draw.put(cb2, Place(cb2_box[0] - cb2.bottom[0], cb2_box[1] - cb2.bottom[1]))
+    draw.rect("M5", cb2_box[0] + 1.0, cdec_box[3] - 1.0, cb2_box[0] + 5.0, cb2_box[1] + 1.0)
+    draw.rect("M3", cascode2_ends[1] - 1.0, cb2_bus[0], cascode2_ends[1] + 3.0, cb2_bus[1])
+    draw.stack("M3", "TM1", cascode2_ends[1], cb2_bus[0], cascode2_ends[1] + 3.0, cb2_bus[1])
+    draw.rect("TM1", cascode2_ends[1], cb2_bus[0], cb2_box[0] + 3.0, cb2_bus[1])
+    rs2 = rppd_of("xrs2", placed)
+    rs2_mid = (cb2_box[0] + cb2_box[2]) / 2
+    draw.rect("TM1", rs2_mid - 2.0, cb2_box[3] - 3.0, rs2_mid + 2.0, cb2_box[3] + 3.5)
+    rail_ends.append(resistor_up(rs2, rs2_mid, cb2_box[3] + 1.5))
+
+    # vcc rail along the top, sbias beside it
     rail_y = max(end[1] for end in rail_ends) + 2.0
-    cdec_mid = (cdec_box[0] + cdec_box[2]) / 2
-    draw.rect("TM1", cdec_mid - 3.0, cdec_box[3] - 3.0, cdec_mid + 3.0, rail_y + 4.0)
-    rail_ends.append((cdec_mid - 3.0, cdec_box[3], cdec_mid + 3.0))
+    cdec_drop = (cdec_box[2] - 8.0, cdec_box[2] - 2.0)
+    if cdec_drop[0] < cb2_box[2] + 3.0:
+        raise SystemExit("lna_core: the supply bypass has no room beside cb2")
+    draw.rect("TM1", cdec_drop[0], cdec_box[3] - 3.0, cdec_drop[1], rail_y + 4.0)
+    rail_ends.append((cdec_drop[0], cdec_box[3], cdec_drop[1]))
     for x0, y0, x1 in rail_ends:
         draw.rect("TM1", x0, y0 - 2.0, x1, rail_y + 4.0)
-    draw.rect("TM1", min(end[0] for end in rail_ends), rail_y, max(end[2] for end in rail_ends), rail_y + 4.0)
-    draw.label("vcc", "TM1", cdec_mid - 3.0, rail_y, cdec_mid + 3.0, rail_y + 4.0)
+    rail_x = (min(end[0] for end in rail_ends), max(end[2] for end in rail_ends))
+    if sbias_end[2] + 3.0 > rail_x[0]:
+        raise SystemExit("lna_core: the sbias riser runs into the vcc rail")
+    draw.rect("TM1", rail_x[0], rail_y, rail_x[1], rail_y + 4.0)
+    draw.label("vcc", "TM1", cdec_drop[0], rail_y, cdec_drop[1], rail_y + 4.0)
+    draw.rect("TM1", sbias_end[0], sbias_end[1] - 2.0, sbias_end[2], rail_y + 4.0)
+    draw.label("sbias", "TM1", sbias_end[0], rail_y, sbias_end[2], rail_y + 4.0)
 
     # -----------------------------------------------------------------------
     # Finish

@@ -18,6 +18,7 @@ HOLD_CYCLES = 64
 MIN_STAY_CYCLES = 2
 QUIET_SETTLE = 0.4e-6
 GLITCH = 2e-9
+STEPS = (3, 2, 1)
 
 
 def mode_trace(time, mode0, mode1, vdd, shortest=GLITCH):
@@ -65,11 +66,25 @@ def ramp_level(schedule, when):
     """Available input power of the rising ramp at a time, in dBm, between its knots."""
     times = [schedule[f"t_ramp{index}"] for index in range(KNOTS)]
     levels = [schedule[f"p_ramp{index}"] for index in range(KNOTS)]
+    if numpy.any(numpy.diff(times) <= 0):
+        raise MeasurementError(f"{DECK} sets ramp knots whose times do not rise")
     return float(numpy.interp(when, times, levels))
 
 
+def step_levels(times, modes, schedule):
+    """{mode: ramp level in dBm} of the first step into each of modes 3, 2 and 1 from the mode above it."""
+    levels = {}
+    for index in range(1, len(times)):
+        begin, before, mode = times[index], int(modes[index - 1]), int(modes[index])
+        if not schedule["t_ramp0"] <= begin <= schedule["t_strong1"]:
+            continue
+        if before - mode == 1 and mode in STEPS and mode not in levels:
+            levels[mode] = ramp_level(schedule, begin)
+    return levels
+
+
 def checkpoints(times, modes, schedule):
-    """[(name, passed)] of the gain-mode sequence, and the ramp's step levels in dBm."""
+    """[(name, passed)] of the gain-mode sequence."""
     clock = schedule["t_clock"]
     results = [("reset gives mode 4", mode_at(times, modes, schedule["t_ramp0"] - 2 * clock) == 4)]
 
@@ -78,7 +93,6 @@ def checkpoints(times, modes, schedule):
     results.append(("ramp passes 4, 3, 2, 1 in order", order == [4, 3, 2, 1]))
     results.append(("ramp holds modes 3 and 2 two cycles each",
                     all(length >= MIN_STAY_CYCLES * clock for mode, length, _ in ramp[1:-1]) and len(ramp) == 4))
-    levels = {f"step{mode}_dbm": ramp_level(schedule, begin) for mode, _, begin in ramp[1:] if mode in (1, 2, 3)}
 
     for name, when in (("mode 1 after the strong input", schedule["t_strong1"] - clock),
                        ("mode 1 in the gap before PD", schedule["t_pd0"] - clock),
@@ -102,7 +116,16 @@ def checkpoints(times, modes, schedule):
         results.append((f"climb step of {(second - first) / clock:.1f} cycles is one hold interval", abs(second - first - hold) <= 2 * clock))
     for missing in range(len(rises) - 1, 2):
         results.append(("climb step missing", False))
-    return results, levels
+    return results
+
+
+def print_steps(levels, stopped=None):
+    for mode in STEPS:
+        if mode in levels:
+            print(f"step{mode}_dbm = {levels[mode]:.3f}")
+            continue
+        where = "on the ramp" if stopped is None else f"on the ramp before the run stopped at {stopped:.4g} s"
+        print(f"step{mode}_dbm missing, no step from mode {mode + 1} to {mode} {where}")
 
 
 def main():
@@ -113,17 +136,22 @@ def main():
         if absent := [name for name in NEEDED if name not in schedule]:
             raise MeasurementError(f"{DECK} sets no {', '.join(absent)}")
         table = read_table(folder / TABLE, ["v(mode0)", "v(mode1)"])
-        if table["time"][-1] < schedule["t_stop"] * 0.999:
-            raise MeasurementError(f"the run stopped at {table['time'][-1]:.4g} s, before {schedule['t_stop']:.4g} s")
+        end = float(table["time"][-1])
+        stopped = end < schedule["t_stop"] * 0.999
         times, modes = mode_trace(table["time"], table["v(mode0)"], table["v(mode1)"], vdd)
-        results, levels = checkpoints(times, modes, schedule)
+
+        # The steps are printed ahead of the stop check, so that a run that
+        # stops still shows how far up the ramp the loop got.
+        print_steps(step_levels(times, modes, schedule), end if end < schedule["t_strong1"] else None)
+        if stopped:
+            raise MeasurementError(f"the run stopped at {end:.4g} s, before {schedule['t_stop']:.4g} s")
+        results = checkpoints(times, modes, schedule)
     except MeasurementError as error:
+        sys.stdout.flush()
         print(f"agc: {error}", file=sys.stderr)
         return 1
     for name, passed in results:
         print(f"checkpoint {'met ' if passed else 'MISSED'}  {name}")
-    for name, value in sorted(levels.items()):
-        print(f"{name} = {value:.3f}")
     print(f"mode_checks = {len(results)}")
     print(f"mode_errors = {sum(not passed for _, passed in results)}")
     return 0

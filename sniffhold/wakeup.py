@@ -16,6 +16,9 @@ TABLE = "wakeup.dat"
 STAGES = {"stage1": "i(l.xdut.xana.xlc1.lcoil)", "stage2": "i(l.xdut.xana.xlc2.lcoil)"}
 DET, REP = "v(xdut.xana.vdet)", "v(xdut.xana.vrep)"
 TOLERANCE = 0.05
+OFF_FRACTION = 0.01
+OFF_SPAN = 20e-9
+FINAL_SPAN = 20e-9
 REFERENCE_SPAN = 90e-9
 WINDOW = 600e-9
 BLANK_CYCLES = 8
@@ -35,6 +38,27 @@ def settle_time(time, signal, release, reference, stop, tolerance=TOLERANCE):
     if not len(outside):
         return 0.0
     return float(time[inside][outside[-1] + 1] - release)
+
+
+def off_before_release(time, signal, down, up, on):
+    """Largest fraction of on that signal carries in the last OFF_SPAN of PD.
+
+    The settling time counts from the deck's release, so the stage must be
+    off at the release and not merely at some point of PD.
+    """
+    if on <= 0:
+        raise MeasurementError(f"the stage carries no current after the release at {up:.4g} s")
+    late = (time >= max(down, up - OFF_SPAN)) & (time < up)
+    if late.sum() < 2:
+        raise MeasurementError(f"the run holds too few samples in PD before {up:.4g} s")
+    return float(signal[late].max() / on)
+
+
+def final_value(time, signal, stop):
+    last = (time > stop - FINAL_SPAN) & (time <= stop)
+    if last.sum() < 2:
+        raise MeasurementError(f"the run holds too few samples before {stop:.4g} s")
+    return float(signal[last].mean())
 
 
 def blanking_end(release, schedule):
@@ -72,8 +96,11 @@ def measure(table, schedule, vdd):
     times, modes = mode_trace(time, table["v(mode0)"], table["v(mode1)"], vdd)
     difference = table[DET] - table[REP]
     figures, worst, worst_blank, worst_peak = {}, 0.0, -numpy.inf, -numpy.inf
+    still_on = []
     for mode, down, up in wakes(schedule):
         stop = min(up + WINDOW, time[-1])
+        if stop <= up:
+            raise MeasurementError(f"the run stopped at {time[-1]:.4g} s, before the mode-{mode} release at {up:.4g} s")
         stored = mode_at(times, modes, up + WINDOW / 2) == mode == mode_at(times, modes, down - REFERENCE_SPAN)
         for stage, column in STAGES.items():
             current = -table[column]
@@ -83,6 +110,14 @@ def measure(table, schedule, vdd):
             reference = float(current[before].mean())
             if reference <= 0:
                 raise MeasurementError(f"{column} carries no current into {stage} before PD at {down:.4g} s")
+
+            # stage off in PD
+            on = final_value(time, current, stop)
+            left = off_before_release(time, current, down, up, on)
+            if left >= OFF_FRACTION:
+                still_on.append((up, f"{stage} before the mode-{mode} release at {up * 1e9:.1f} ns "
+                                     f"still carried {left:.1%} of its on value of {on * 1e3:.3g} mA"))
+
             settled = settle_time(time, current, up, reference, stop)
             wake = settled if settled is not None and stored else stop - up
             figures[f"settle_{stage}_m{mode}_ns"] = wake * 1e9
@@ -99,6 +134,9 @@ def measure(table, schedule, vdd):
         figures[f"detrep_blank_m{mode}_mv"] = blank * 1e3
         figures[f"detrep_peak_m{mode}_mv"] = peak * 1e3
         worst_blank, worst_peak = max(worst_blank, blank), max(worst_peak, peak)
+    if still_on:
+        raise MeasurementError(f"PD did not turn a stage off (below {OFF_FRACTION:.0%} of on): "
+                               + ", ".join(message for _, message in sorted(still_on)))
     figures["detrep_blank_mv"] = worst_blank * 1e3
     figures["detrep_peak_mv"] = worst_peak * 1e3
     figures["settle_ns"] = worst * 1e9

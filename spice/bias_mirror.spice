@@ -2,7 +2,7 @@
 * bias_mirror.spice  cascoded bias mirror with leg decoder
 * ---------------------------------------------------------------------------
 .subckt bias_mirror ibias pd leg_en0 leg_en1 leg_en2 ibs1 ibs2 ibl1 ibl2 ibl4
-+ idet icmp1 icmp2 icmp3 vdd vss
++ idet icmp1 icmp2 icmp3 off1 off2 off4 steer_on steer_off vdd vss
 
 * Every output is built from 10 uA units: one lv NMOS finger of 4u/2u under
 * an sg13_hv cascode of 20u/0.5u per unit. The hv cascode takes the VCC-side
@@ -42,6 +42,21 @@ XNA4    off4   leg_en2 nand4  vss    sg13_lv_nmos w=0.5u l=0.13u ng=1      ; as 
 XNB4    nand4  pdb      vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1     ; as XNB1
 XPG4    cg4    off4   vcasc  vcasc  sg13_lv_pmos w=1u   l=0.13u ng=1       ; as XPG1
 XNG4    cg4    off4   vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1       ; as XNG1
+
+* steering in mode 1 alone: steer_on is leg_en == 000 and not pd. The off
+* lines of the legs also hold the off legs' references at ground.
+XPN1    nor1   leg_en0 vdd    vdd    sg13_lv_pmos w=1.5u l=0.13u ng=1      ; NOR3 stack, 3x the NMOS width
+XPN2    nor2   leg_en1 nor1   vdd    sg13_lv_pmos w=1.5u l=0.13u ng=1      ; NOR3 stack
+XPN3    mode1  leg_en2 nor2   vdd    sg13_lv_pmos w=1.5u l=0.13u ng=1      ; NOR3 stack
+XNN1    mode1  leg_en0 vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1      ; minimum NOR3
+XNN2    mode1  leg_en1 vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1      ; minimum NOR3
+XNN3    mode1  leg_en2 vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1      ; minimum NOR3
+XPAS    steer_off mode1 vdd   vdd    sg13_lv_pmos w=1u   l=0.13u ng=1      ; NAND, drives two hv gates
+XPBS    steer_off pdb   vdd   vdd    sg13_lv_pmos w=1u   l=0.13u ng=1      ; NAND
+XNAS    steer_off mode1 nands vss    sg13_lv_nmos w=1u   l=0.13u ng=1      ; NAND
+XNBS    nands  pdb      vss   vss    sg13_lv_nmos w=1u   l=0.13u ng=1      ; NAND
+XPIS    steer_on steer_off vdd vdd   sg13_lv_pmos w=1u   l=0.13u ng=1      ; inverter, drives an hv gate and two ladder switches
+XNIS    steer_on steer_off vss vss   sg13_lv_nmos w=0.5u l=0.13u ng=1      ; inverter
 
 * ---------------------------------------------------------------------------
 * Cascode bias

@@ -2,7 +2,7 @@
 * lna_core.spice  two-stage cascode HBT amplifier core
 * ---------------------------------------------------------------------------
 
-.subckt lna_core b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4
+.subckt lna_core b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4 sbias
 
 * ---------------------------------------------------------------------------
 * Stage 1 input, power-constrained simultaneous noise and input match
@@ -62,6 +62,29 @@ xqc1_2  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its p
 xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
 xrs1    vcc    cb1    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
+
+* ---------------------------------------------------------------------------
+* Stage 1 steering cascode
+* ---------------------------------------------------------------------------
+* In mode 1 the bias block lifts sbias to VCC and these twelve devices take
+* three quarters of the stage-1 signal current to VCC at the main cascode's
+* own current density, so c1 carries 12 dB less. Elsewhere sbias is held
+* at ground and the devices add only their reverse-biased emitter charge at
+* q1c.
+xqs1_00 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_01 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_02 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_03 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_04 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_05 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_06 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_07 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_08 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_09 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_10 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_11 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xrss    sbias  cbs    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper, as xrs1
+xcbs    cbs    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass, as xcb1
 
 * ---------------------------------------------------------------------------
 * Stage 2 units

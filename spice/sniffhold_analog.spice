@@ -15,21 +15,22 @@ xle     e1     vss    vss    coil l=0.335n cp=10f   $ sets the real part of Zin 
 xlc1    c1     vcc    vss    coil l=1.35n  cp=20f   $ below resonance with the c1 load
 xlc2    c2     vcc    vss    coil l=2.1n   cp=20f   $ shunt arm of the output match
 xlout   out    rfout  vss    coil l=0.5n   cp=15f   $ series arm of the output match
-xcore   b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4     lna_core
+xcore   b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4 sbias  lna_core
 xhbias  ibs1 ibs2 ibl1 ibl2 ibl4 ref1 refs refl1 refl2 refl4
-+       pd_analog vcc vss                                    hbt_bias
++       pd_analog off1 off2 off4 steer_on steer_off sbias vcc vss  hbt_bias
 
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
 xbias   ibias pd_analog leg_en0 leg_en1 leg_en2 ibs1 ibs2 ibl1 ibl2 ibl4
-+       idet icmp1 icmp2 icmp3 vdd vss                       bias_mirror
++       idet icmp1 icmp2 icmp3 off1 off2 off4 steer_on steer_off
++       vdd vss                                              bias_mirror
 
 * ---------------------------------------------------------------------------
 * Detector, ladder and flash
 * ---------------------------------------------------------------------------
 xdet    c1 idet pd_analog vdet vrep vdd vss                  peak_detector
-xladder vref pd_analog ladder_low tap1 tap2 tap3 vdd vss     ref_ladder
+xladder vref pd_analog ladder_low tap1 tap2 tap3 steer_on steer_off vdd vss  ref_ladder
 xcmp1   vdet vrep tap1 ladder_low icmp1 pd_analog flash0 vdd vss  comparator
 xcmp2   vdet vrep tap2 ladder_low icmp2 pd_analog flash1 vdd vss  comparator
 xcmp3   vdet vrep tap3 ladder_low icmp3 pd_analog flash2 vdd vss  comparator
@@ -60,4 +61,10 @@ xwfl0   flash0    vss  cparasitic c=10f   $ estimated wire load
 xwfl1   flash1    vss  cparasitic c=10f   $ estimated wire load
 xwfl2   flash2    vss  cparasitic c=10f   $ estimated wire load
 xwpd    pd_analog vss  cparasitic c=40f   $ estimated wire load
+xwoff1  off1      vss  cparasitic c=20f   $ estimated wire load
+xwoff2  off2      vss  cparasitic c=20f   $ estimated wire load
+xwoff4  off4      vss  cparasitic c=20f   $ estimated wire load
+xwston  steer_on  vss  cparasitic c=30f   $ estimated wire load, to the ladder too
+xwstof  steer_off vss  cparasitic c=30f   $ estimated wire load, to the ladder too
+xwsb    sbias     vss  cparasitic c=20f   $ estimated wire load
 .ends sniffhold_analog

@@ -6,10 +6,13 @@ import pytest
 
 from helpers import ROOT, run_post, write_table
 from sniffhold import agc
-from sniffhold.waves import deck_parameters
+from sniffhold.waves import MeasurementError, deck_parameters
 
 CLOCK = 25e-9
 HOLD = 64 * CLOCK
+CASES = ROOT / "tests" / "cases" / "agc"
+KNOTS = {"t_ramp0": 0.0, "t_ramp1": 100e-9, "t_ramp2": 600e-9, "t_ramp3": 700e-9, "t_strong1": 800e-9,
+         "p_ramp0": -40.0, "p_ramp1": -30.0, "p_ramp2": -10.0, "p_ramp3": -4.0}
 
 
 @pytest.fixture(scope="module")
@@ -37,8 +40,14 @@ def errors_for(schedule, changes):
     time = numpy.linspace(0, schedule["t_stop"], 200001)
     mode0, mode1 = modes_to_pins(time, changes)
     times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
-    results, levels = agc.checkpoints(times, modes, schedule)
-    return sum(not passed for _, passed in results), levels
+    results = agc.checkpoints(times, modes, schedule)
+    return sum(not passed for _, passed in results), agc.step_levels(times, modes, schedule)
+
+
+def write_run(path, schedule, changes, stop, points=50001):
+    time = numpy.linspace(0, stop, points)
+    mode0, mode1 = modes_to_pins(time, changes)
+    write_table(path / agc.TABLE, {"time": time, "v(mode0)": mode0, "v(mode1)": mode1})
 
 
 def test_deck_sets_every_time(schedule):
@@ -51,8 +60,37 @@ def test_good_sequence_has_no_error(schedule):
     errors, levels = errors_for(schedule, good_changes(schedule))
     assert errors == 0
     span = schedule["p_ramp2"] - schedule["p_ramp1"]
-    assert levels["step3_dbm"] == pytest.approx(schedule["p_ramp1"] + 0.3 * span, abs=0.01)
-    assert levels["step1_dbm"] == pytest.approx(schedule["p_ramp1"] + 0.7 * span, abs=0.01)
+    assert levels[3] == pytest.approx(schedule["p_ramp1"] + 0.3 * span, abs=0.01)
+    assert levels[2] == pytest.approx(schedule["p_ramp1"] + 0.5 * span, abs=0.01)
+    assert levels[1] == pytest.approx(schedule["p_ramp1"] + 0.7 * span, abs=0.01)
+
+
+def test_step_levels_on_three_ramp_segments():
+    """One step on each segment of a ramp of 100, 40 and 60 dB/us."""
+    time = numpy.linspace(0, 1e-6, 100001)
+    mode0, mode1 = modes_to_pins(time, [(0.0, 4), (50e-9, 3), (350e-9, 2), (650e-9, 1), (900e-9, 2)])
+    times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
+    levels = agc.step_levels(times, modes, KNOTS)
+    assert levels == {3: pytest.approx(-35.0, abs=0.01), 2: pytest.approx(-20.0, abs=0.01), 1: pytest.approx(-7.0, abs=0.01)}
+
+
+def test_only_ramp_steps_from_the_mode_above_count():
+    time = numpy.linspace(0, 1e-6, 100001)
+    mode0, mode1 = modes_to_pins(time, [(0.0, 4), (50e-9, 2), (350e-9, 3), (650e-9, 1)])
+    times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
+    assert agc.step_levels(times, modes, KNOTS) == {}
+    mode0, mode1 = modes_to_pins(time, [(0.0, 4), (50e-9, 3), (80e-9, 4), (150e-9, 3), (350e-9, 2)])
+    times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
+    assert agc.step_levels(times, modes, KNOTS) == {3: pytest.approx(-35.0, abs=0.01), 2: pytest.approx(-20.0, abs=0.01)}
+    mode0, mode1 = modes_to_pins(time, [(0.0, 4), (50e-9, 3), (350e-9, 2), (850e-9, 1)])
+    times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
+    assert 1 not in agc.step_levels(times, modes, KNOTS)
+
+
+def test_knots_out_of_order_fail():
+    swapped = dict(KNOTS, t_ramp1=KNOTS["t_ramp2"], t_ramp2=KNOTS["t_ramp1"])
+    with pytest.raises(MeasurementError):
+        agc.ramp_level(swapped, 200e-9)
 
 
 def test_swapped_taps_are_caught(schedule):
@@ -92,14 +130,33 @@ def test_post_prints_errors(tmp_path, schedule):
     code, figures, text = run_post("sniffhold.agc", tmp_path, ROOT)
     assert code == 0, text
     assert figures["mode_errors"] == 0
+    assert {"step3_dbm", "step2_dbm", "step1_dbm"} <= set(figures)
 
 
 def test_short_run_fails(tmp_path, schedule):
-    time = numpy.linspace(0, schedule["t_stop"] / 2, 5001)
-    mode0, mode1 = modes_to_pins(time, good_changes(schedule))
-    write_table(tmp_path / agc.TABLE, {"time": time, "v(mode0)": mode0, "v(mode1)": mode1})
-    code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
+    write_run(tmp_path, schedule, good_changes(schedule), schedule["t_stop"] / 2, points=5001)
+    code, figures, text = run_post("sniffhold.agc", tmp_path, ROOT)
     assert code != 0 and "mode_errors" not in figures
+    assert set(figures) == {"step3_dbm", "step2_dbm", "step1_dbm"}
+    assert "the run stopped at" in text
+
+
+def test_run_stopped_on_the_ramp_prints_the_steps_it_reached(tmp_path, schedule):
+    slow0, span = schedule["t_ramp1"], schedule["t_ramp2"] - schedule["t_ramp1"]
+    write_run(tmp_path, schedule, good_changes(schedule), slow0 + 0.6 * span, points=20001)
+    code, figures, text = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and "mode_errors" not in figures
+    power = schedule["p_ramp2"] - schedule["p_ramp1"]
+    assert figures == {"step3_dbm": pytest.approx(schedule["p_ramp1"] + 0.3 * power, abs=0.01),
+                       "step2_dbm": pytest.approx(schedule["p_ramp1"] + 0.5 * power, abs=0.01)}
+    assert "step1_dbm missing, no step from mode 2 to 1 on the ramp before the run stopped" in text
+
+
+def test_run_stopped_before_the_ramp_prints_no_step(tmp_path, schedule):
+    write_run(tmp_path, schedule, good_changes(schedule), schedule["t_ramp0"] - 50e-9, points=5001)
+    code, figures, text = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and not figures
+    assert all(f"step{mode}_dbm missing" in text for mode in (3, 2, 1))
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
@@ -108,6 +165,18 @@ def test_missing_or_garbled_table_fails(tmp_path):
     (tmp_path / agc.TABLE).write_text("time v(mode0) v(mode1)\n0 0 nonsense\n1e-9 0 0\n2e-9 0 0\n")
     code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
     assert code != 0 and not figures
+    (tmp_path / agc.TABLE).write_text((CASES / "garbled.dat").read_text())
+    code, figures, _ = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and not figures
+
+
+def test_table_without_a_mode_pin_fails(tmp_path, schedule):
+    time = numpy.linspace(0, schedule["t_stop"], 5001)
+    mode0, _ = modes_to_pins(time, good_changes(schedule))
+    write_table(tmp_path / agc.TABLE, {"time": time, "v(mode0)": mode0})
+    code, figures, text = run_post("sniffhold.agc", tmp_path, ROOT)
+    assert code != 0 and not figures
+    assert "v(mode1)" in text
 
 
 def test_code_passing_between_modes_is_not_a_mode(schedule):
@@ -122,7 +191,7 @@ def test_code_passing_between_modes_is_not_a_mode(schedule):
                                              [into_two - 30e-12, climb_three - 30e-12]]))
         mode0, mode1 = modes_to_pins(time, changes)
         times, modes = agc.mode_trace(time, mode0, mode1, 1.2)
-        results, _ = agc.checkpoints(times, modes, schedule)
+        results = agc.checkpoints(times, modes, schedule)
         assert sum(not passed for _, passed in results) == 0
 
 

@@ -29,7 +29,7 @@ icmp1  ibias1 0      10u
 icmp2  ibias2 0      10u
 icmp3  ibias3 0      10u
 
-xladder vref pd low tap1 tap2 tap3 vdd 0  ref_ladder
+xladder vref pd low tap1 tap2 tap3 0 vdd vdd 0  ref_ladder
 xcmp1  det rep tap1 low ibias1 pd out1 vdd 0  comparator
 xcmp2  det rep tap2 low ibias2 pd out2 vdd 0  comparator
 xcmp3  det rep tap3 low ibias3 pd out3 vdd 0  comparator
