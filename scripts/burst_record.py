@@ -12,7 +12,7 @@ REPORT = Path("doc/burst.rst")
 
 
 def run(config, corner):
-    command = ["signoff", "sim", config, "burst", "--corner", corner]
+    command = ["signoff", "sim", config, "burst", "--corner", corner, "--out", f"build/signoff/burst_{corner}"]
     done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     lines = [line for line in (done.stdout + done.stderr).splitlines()
              if line.strip() and not line.startswith("Not a sign-off")]
