@@ -875,3 +875,119 @@ now drops states shorter than 2 ns, since a real mode lasts a clock cycle or
 more. Applied to the same waveform it gives no missed checkpoint, with the
 mode steps at ramp levels of -21.8, -18.8 and -14.8 dBm (the controller's
 latency of about three cycles included).
+
+7 Strong input
+==============
+
+7.1 Mode 1 that kept the full stage-1 swing
+-------------------------------------------
+
+The modes acted on stage 2 alone, so RFIN to c1 stayed near 18 dB in every
+mode and c1 carried the whole strong input. At -8 dBm in mode 1 c1 swung from
+about 0.45 to 3.08 V at typical, the stage-1 cascode saturated in every trough
+and the detector's coupled node reached about 2 V across sg13_lv devices. At
+fast_hot the same swing stopped every transient in the stage-1 cascode.
+
+Stage 1 now steers three quarters of its signal current to VCC in mode 1.
+Twelve npn13G2 Nx=8 devices (xqs1_00 to xqs1_11) join the cascode emitter
+node q1c to VCC beside the four main cascode devices, at the same current
+density, so the split follows the emitter count. Their base has its own 50 ohm
+stopper and 2 pF bypass in lna_core, and hbt_bias lifts it to VCC through an
+hv PMOS switch in mode 1 and holds it at ground otherwise and in PD. A
+cross-coupled hv level shifter turns the decoder's steer_on and steer_off
+lines (VDD domain) into the switch's 0-to-VCC gate. The ratio of 3:1 cuts
+c1 by 12 dB. A 1:1 ratio would have left about 1.5 dB beyond -8 dBm at
+fast_hot in the trial recorded in the review, and would have needed the
+detector to read the exit within 1.7 dB of T1. With the device off, mode-4
+S21 of the schematic moved from 20.487 to 20.485 dB at typical, and mode 1
+fell from 6.70 to -4.61 dB (signoff sim of the sparam bench, schematic core).
+
+On the redrawn, extracted core the strong bench gives mode 1 a gain of -3.7
+and -4.5 dB at -14 and -8 dBm at typical, and -4.8 and -5.1 dB at fast_hot,
+against 15.3 and 13.9 dB of small-signal gain in mode 2. The -8 dBm hold at
+fast_hot runs to its end, with the largest npn13G2 Vce at 1.17 V and no
+safe-operating-area warning (signoff sim of the strong bench at typical and
+fast_hot on commit 4b0fd06, extracted core).
+
+7.2 Off legs that conducted on RF peaks
+---------------------------------------
+
+An off leg's reference node floated near 0.23 V (typical) to 0.34 V
+(fast_hot) once its sink stopped, so the AC-coupled unit bases pumped up and
+conducted on RF peaks, and mode 1 gave nearly the gain of mode 4 at
+-14 dBm. The decoder's off lines (off1, off2 and off4, high for an off leg or
+in PD) now drive a pull-down on each leg reference in hbt_bias, beside the PD
+pull-down, which stays. The first pull-downs were sg13_lv NMOS. In mode 1 at
+-8 dBm the strong bench at typical found 1.216 V across xmhl4, because RF
+through the feed resistor pulls refl4 below ground while its gate sits at VDD
+(signoff sim, schematic core). The hold devices are sg13_hv, as every MOS
+that can see more than 1.32 V must be.
+
+7.3 Exit tap
+------------
+
+Comparator 3 takes an exit tap of the ladder in mode 1, switched by the
+decoder's steer lines through NMOS pass devices in ref_ladder. The ladder's
+first segment is split, so the taps of comparators 1 to 3 keep their
+fractions of VREF. An exit tap at 3 units (30 mV) put the exit's rising trip
+only 0.69 dB below T3 at typical (strong bench, schematic core). At 2 units
+(20 mV) the margin became 2.33 dB on the schematic, and 2.44 and 1.92 dB at
+typical and fast_hot on the extracted core. Both trips are taken on rising
+100 dB/us ramps, so the detector's lag is common to them, and the exit's
+rising trip lies above its falling trip by the comparator's hysteresis. The
+printed margin is therefore a lower bound on the margin of the exit at which
+the loop leaves mode 1. The controller's rules are unchanged.
+
+7.4 Stage-1 stop ahead of mode 1
+--------------------------------
+
+On the schematic core the agc run at fast_hot stopped at 0.926 us in the
+input array (xq1_00), near -12.8 dBm of ramp level, while the macro was still
+in mode 2 (signoff sim of the agc bench, schematic core). The schematic's
+estimated c1 load gives about 2 dB less gain to c1 than the extracted core,
+so its thresholds lie about 2 dB higher and T3 came after the stop. On the
+extracted core the same run passed modes 3, 2 and 1 at -23.5, -20.2 and
+-15.8 dBm of ramp level, ran to its end and missed none of its 15
+checkpoints (880 s of analysis). Full stage-1 gain at fast_hot still stops
+near -13 to -14 dBm, so the margin between the step to mode 1 and that stop
+is about 2 dB on the agc's 44 dB/us ramp (note 6.1).
+
+7.5 Bus drop in the redrawn core
+--------------------------------
+
+Capacitance-only extraction can't see resistive drop. In the first drawn core
+the four stage-2 cascodes sat over three of the eight unit slots, and mode-4
+current ran up to about 125 um along a 1.8 um Metal3 collector bus (q2c). A
+one-dimensional resistor model of that bus gives 7.1 mV, against 14 mV of
+margin above the 0.40 V headroom row at slow_cold. The redrawn core spreads
+the cascodes, one over each pair of unit slots, and draws q2c as Metal3 and
+Metal4 3.6 um wide and the ground bus as Metal3 to TopMetal1 4.6 um wide. By
+hand, with the kit's sheet resistances at 27 C (0.088 ohm/sq for Metal2 to
+Metal5, 0.018 ohm/sq for TopMetal1, 9 ohm a via cut):
+
+- q2c carries 12.2 mohm/um, and the worst unit lies 12 um from its cascode,
+  so 0.8 mA gives 0.12 mV, plus 0.14 mV of current shared between two
+  cascodes, about 0.26 mV in all.
+- The ground bus carries 2.42 mohm/um, and the current-distance product from
+  the pin to the far unit is 417 mA um, so 1.0 mV.
+- Each unit's collector strap and via stack (about 0.4 ohm) and its emitter
+  strap (about 0.3 ohm) add 0.3 and 0.25 mV.
+
+The worst unit therefore loses about 2 mV, against the 14 mV margin. These
+are hand figures, not a simulation.
+
+7.6 sg13_lv voltages at fast_hot
+--------------------------------
+
+At fast_hot VDD is 1.32 V itself, so any node held at a rail that RF moves
+by a millivolt takes a device past 1.32 V. In mode 1 at -8 dBm the strong
+bench gives 1.3225 V, across devices whose gate is comparator 2's latch node
+g (xpo2, xpi, xphl), which rests 2.5 mV below ground after the comparator has
+switched, and 1.3211 V across the leg-4 NAND, whose output off4 rises 1.1 mV
+above VDD. Without RF the same run gives 1.3200 V. Three attempts left the
+figure in place: a 10 fF cap_cmim on g (1.32247 V, unchanged), the hold run
+at reltol 1e-4 in place of 1e-3 (1.32258 V, so the offset is not numerical),
+and the window cut to the settled part of the hold, after the 2 ns level step
+(1.32247 V, since the worst sample lies inside it). The cap was removed and
+the window is the whole hold. At typical the figure is 1.214 V. The row is
+open in signoff/pending with this figure.

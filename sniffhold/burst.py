@@ -10,12 +10,13 @@ from . import devices
 from .strong import EMF_0DBM, F_RF, ngspice
 from .waves import MeasurementError, logic_levels, read_table, run_folder, setting
 
-LEVELS = [float(word) for word in os.environ.get("BURST_LEVELS_DBM", "-14 -12 -10 -8 -6 -4 -2 0").split()]
+LEVELS = [float(word) for word in os.environ.get("BURST_LEVELS_DBM", "-20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0").split()]
 T_RESET = 110e-9
 T_BURST = 420e-9                # blanking ends about 310 ns after reset
 T_EDGE = 0.2e-9
 BURST = 150e-9
 TOP = "sniffhold_cosim"
+ANALOG = "xdut.xana."
 TOP_NETS = ["rfin", "rfout", "vcc", "vdd", "0", "ibias", "vref", "clk", "rst_n", "pd", "mode0", "mode1"]
 
 # ---------------------------------------------------------------------------
@@ -102,9 +103,12 @@ def main():
         text = "".join((Path(netlist).read_text(), (root / "spice/sniffhold_analog.spice").read_text(),
                         (root / "spice/sniffhold_cosim.spice").read_text(), cosim))
         cells = devices.subcircuits(text)
+        # The controller's boundary buffers are driven by ideal XSPICE bridges
+        # with 50 ps edges, so only the analog top's devices are judged.
         lv = devices.flatten(cells, TOP, "xdut", TOP_NETS, devices.LV_MOS)
         hbt = devices.flatten(cells, TOP, "xdut", TOP_NETS, devices.HBT)
         nodes = devices.probes(lv + hbt)
+        lv = [device for device in lv if device[0].startswith(ANALOG)]
         columns = ["v(mode0)", "v(mode1)", *(f"v({node})" for node in nodes)]
 
         results, rows = [], []
