@@ -79,9 +79,10 @@ xnext1 next1 mode1 vdd 0  sg13g2_buf_1
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 in a deck with an XSPICE device, which
-* more than doubles the RF time points (28 against 12 a cycle). With 7 the fast_hot run stopped in the
-* stage-1 cascode during the burst, so this run takes 5.
-set xtrtol=5
+* more than doubles the RF time points (28 against 12 a cycle). On the
+* redrawn core 5 stopped the fast_hot run 18 ns into the burst in an off
+* stage-2 unit, and 3 ran through in 368 s, so this run takes 3.
+set xtrtol=3
 save v(mode0) v(mode1) v(xdut.xana.vdet) v(xdut.xana.vrep) l.xdut.xana.xlc1.lcoil#branch l.xdut.xana.xlc2.lcoil#branch
 * batch mode would run a dot analysis a second time, so the transient is here
 * and its stop time must equal t_stop

@@ -17,7 +17,9 @@ cases C1 to C3, which were each settled by the shortest simulation that shows
 them, or by the logic's directed test. The state after the first-cut macro is
 given in the last column of each table. The landed first cut was then read and
 run by a reviewer who had no part in the plan, which gave findings S1 to S9
-(section 4).
+(section 4). The landing that drew the core was read and run in the same way,
+which gave findings D1 to D8 on strong input, power-down and the model step
+(section 5).
 
 2 First review
 ==============
@@ -185,3 +187,74 @@ table, with the state of the circuit that is committed here.
      - The core testbench feeds hbt_bias from bench currents and includes its schematic.
      - core_gain in signoff/lna_core.toml at every corner
      - Fixed. core_gain is 21.7, 23.3 and 20.4 dB at typical, slow_cold and fast_hot (signoff/lna_core.toml, extracted core).
+
+
+5 Review of the drawn core
+==========================
+
+The landing that drew the core was read as netlists, benches and layout, and
+run on a clean clone, at the crossings and in a stripped bench of the core
+with a 5.2 GHz ramp to -8 dBm. Its findings are listed in the following
+table, with the state of the circuit that is committed here. Figures marked
+CI come from the sign-off run of the commit named in the README, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 15 15
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - D1
+     - critical
+     - The modes act on stage 2 alone, so c1 carries the whole strong input. At -8 dBm in mode 1 c1 swung from 0.45 to 3.08 V, the detector's node a reached 1.96 V across sg13_lv devices, and at fast_hot every transient stopped in the stage-1 cascode near -13.6 dBm.
+     - A steering cascode of twelve npn13G2 Nx=8 devices from q1c to VCC, on in mode 1 alone, takes three quarters of the stage-1 signal current (3:1, 12 dB less at c1).
+     - strong (strong_gain, strong_lv_voltage, strong_vce, strong_soa) and agc at every corner
+     - @D1@
+   * - D2
+     - critical
+     - An off leg's reference floats at 0.23 to 0.34 V, so its unit bases pump up and conduct at strong input, and mode 1 gave 17.3 dB against 6.3 dB small-signal at -14 dBm.
+     - The decoder's off lines hold each off leg's reference at ground through an sg13_hv NMOS, beside the PD pull-down.
+     - strong (strong_gain) at every corner
+     - @D2@
+   * - D3
+     - major
+     - Anything that lowers c1 in mode 1 lowers what the detector reads, so a sustained input above T3 would leave mode 1 and come back, a cycle of about 1.6 us.
+     - Comparator 3 takes an exit tap at 2/60 of VREF in mode 1, switched by the decoder in ref_ladder. The controller's rules are unchanged.
+     - strong (exit_margin) at every corner. The logic bench belongs to the next step.
+     - @D3@
+   * - D4
+     - major
+     - A PD pulse shorter than a clock period can power the analog blocks down and up unseen by the controller, and the wakeup post returned 0 for a stage current that never left its band.
+     - The wakeup post fails a release before which a stage current did not fall below 1% of its own on value, with a test of a PD that did nothing. The synchroniser set asynchronously by PD comes with the logic bench.
+     - wakeup at every corner, tests/test_wakeup.py
+     - @D4@
+   * - D5
+     - major
+     - A static model misses the transistors' step by about 4.4 dB, and the agc post printed no step level when a run stopped.
+     - The agc post prints the step levels reached, before it fails a stopped run. The dynamic model comes with the model step.
+     - agc at every corner, tests/test_agc.py
+     - The agc post prints step3_dbm, step2_dbm and step1_dbm. The model is not built yet (signoff/pending).
+   * - D6
+     - minor
+     - The wakeup burst, the thresholds ramp's end and the flash ramp had been moved away from the strong-input stop.
+     - `make burst` records the largest abrupt burst in mode 4 that each corner runs through for 150 ns with the loop acting (doc/burst.rst).
+     - doc/burst.rst
+     - @D6@
+   * - D7
+     - minor
+     - Capacitance-only extraction can't see the drop along the stage-2 collector and ground buses, estimated at 6 to 9 mV plus 3 to 5 mV against 14 mV of headroom margin.
+     - The four stage-2 cascodes are spread along the unit row, q2c is 3.6 um of Metal3 and Metal4, and the ground bus 4.6 um of Metal3 to TopMetal1.
+     - stage_headroom at slow_cold, design notes 7.5
+     - @D7@
+   * - D8
+     - minor
+     - Two crossing runs failed their operating point: sparam at fast_hot_low in mode 3 and power at slow_hot.
+     - @D8FIX@
+     - make crossings (doc/crossings.rst)
+     - @D8@
+
