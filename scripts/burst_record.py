@@ -39,6 +39,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--collect", nargs="*", metavar="CORNER=FOLDER",
                         help="write the record from finished runs instead of running")
+    parser.add_argument("--note", default="", help="a sentence on how the collected runs were made")
     arguments = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
 
@@ -69,6 +70,8 @@ def main():
         f"These results come from {origin}. Each run names its own command and corner below.",
         "",
     ]
+    if arguments.note:
+        lines += [arguments.note, ""]
     for corner, folder in runs:
         command, output = collected(folder, corner)
         lines += [corner, "-" * len(corner), "", f"Command (in {folder}): ``{command}``", "", "::", ""]

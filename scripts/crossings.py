@@ -20,6 +20,11 @@ def crossing_corners(config=CONFIG):
         return [corner for corner in tomllib.load(handle).get("corner", [])]
 
 
+def startup_lines(config=CONFIG):
+    with open(config, "rb") as handle:
+        return list(tomllib.load(handle).get("spice", {}).get("init", []))
+
+
 def verdict(lines, returncode):
     """One word for a run: failed (no figure or a crash), missed (a row missed) or met."""
     text = "\n".join(lines)
@@ -50,7 +55,7 @@ def rst_table(header, rows):
     return [rule, "  ".join(name.ljust(width) for name, width in zip(header, widths)).rstrip(), rule, *body, rule]
 
 
-def report(results, corners, commit):
+def report(results, corners, commit, startup=()):
     names = [corner["name"] for corner in corners]
     lines = [
         ".. ---------------------------------------------------------------------------",
@@ -66,6 +71,12 @@ def report(results, corners, commit):
         f"ranges cross, from the sources at commit {commit}, with lna_core extracted",
         "(capacitance only) and the other blocks as schematics.",
         "",
+    ]
+    if startup:
+        given = ", ".join(f"``{line}``" for line in startup)
+        lines += [f"Every run starts ngspice with {given} from crossings/crossings.toml, so its",
+                  "operating point is found by gmin stepping without a plain Newton solve first.", ""]
+    lines += [
         "1 Corners",
         "=========",
         "",
@@ -109,7 +120,7 @@ def main():
 
     with ThreadPoolExecutor(arguments.workers) as pool:
         results = [result for runs in pool.map(bench_runs, benches) for result in runs]
-    REPORT.write_text(report(results, corners, commit or "unknown"))
+    REPORT.write_text(report(results, corners, commit or "unknown", startup_lines()))
     print(f"crossings: {sum(result['verdict'] != 'met' for result in results)} of {len(results)} runs "
           f"missed or failed; see {REPORT}")
     return 0

@@ -61,3 +61,13 @@ def test_report_lists_every_corner():
     text = crossings.report(results, corners, "abc1234")
     assert "sparam  met       missed     met" in text
     assert text.count("--corner") == len(names)
+
+
+def test_operating_point_option_is_given_and_reported():
+    startup = crossings.startup_lines(ROOT / "crossings/crossings.toml")
+    assert startup == ["option noopiter"]
+    corners = crossings.crossing_corners(ROOT / "crossings/crossings.toml")
+    results = [{"bench": "power", "corner": corner["name"], "command": "signoff sim x power", "lines": MET,
+                "verdict": "met", "seconds": 60.0} for corner in corners]
+    assert "``option noopiter``" in crossings.report(results, corners, "abc1234", startup)
+    assert "noopiter" not in crossings.report(results, corners, "abc1234")
