@@ -991,3 +991,47 @@ and the window cut to the settled part of the hold, after the 2 ns level step
 (1.32247 V, since the worst sample lies inside it). The cap was removed and
 the window is the whole hold. At typical the figure is 1.214 V. The row is
 open in signoff/pending with this figure.
+
+7.7 Wakeup burst at fast_hot
+----------------------------
+
+On the redrawn core the wakeup run at fast_hot stopped 18 ns into its
+-14 dBm burst with 'timestep too small' in x36, an off stage-2 unit whose base
+swung from -0.68 to 0.69 V with c1 while the macro was still in mode 4
+(signoff sim of the wakeup bench at trtol 5, extracted core). A copy of the
+burst deck with the first drawn core stopped too, in its stage-1 cascode, so
+the stop is not new to the redrawn core but lies on the same numerical edge
+as note 6.1. Without the leg holds the run still stopped in x36. Raising
+reltol to 1e-4 with an `option` command at a stop point before the burst left
+the stop time unchanged, so ngspice keeps the tolerance of a running
+transient. A whole run at reltol 1e-4 carried the burst (1034 s for 150 ns of
+burst in the burst deck). trtol of 3 and 1 carried it too, at 368 and 469 s
+for the whole wakeup run, so the wakeup deck now sets xtrtol to 3, and the
+burst stays at -14 dBm. At that level in mode 4 the detector's XNOFF3 sees
+1.42 V at typical and 1.73 V at slow_cold (doc/burst.rst), so the burst lies
+beyond the rated input range before the loop acts. This is open in
+signoff/pending.
+
+7.8 Stimuli that had been moved
+-------------------------------
+
+The wakeup burst had been moved from -12 to -14 dBm, the flash ramp from 150
+to 75 dB/us and the thresholds ramp's end, each away from the stage-1 stop at
+fast_hot. Each of them acts in mode 4, where the steering is off, so the
+steering does not move that stop. The burst record (doc/burst.rst, reltol
+1e-3, extracted core) gives -16 dBm as the largest abrupt burst that fast_hot
+runs through, against 0 dBm at typical and -2 dBm at slow_cold, and at -12 dBm
+in mode 4 the detector's XNOFF3 already sees 1.73 V at typical. All three
+stimuli are therefore kept where they were.
+
+7.9 Crossing operating points
+-----------------------------
+
+Two crossing runs had failed their operating point, sparam at fast_hot_low in
+mode 3 and power at slow_hot. ngspice's first plain Newton solve sent an
+npn13G2's self-heating temperature to NaN, and gmin and source stepping then
+started from the NaN and failed too. The crossing configuration now starts
+every run with `option noopiter`, so the operating point is found by gmin
+stepping, which ends in an ordinary Newton solve at the deck's own
+tolerances. On the redrawn core all 20 crossing runs give figures
+(doc/crossings.rst, make crossings on commit 8b873a5).

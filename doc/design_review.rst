@@ -214,25 +214,25 @@ extracted core.
      - The modes act on stage 2 alone, so c1 carries the whole strong input. At -8 dBm in mode 1 c1 swung from 0.45 to 3.08 V, the detector's node a reached 1.96 V across sg13_lv devices, and at fast_hot every transient stopped in the stage-1 cascode near -13.6 dBm.
      - A steering cascode of twelve npn13G2 Nx=8 devices from q1c to VCC, on in mode 1 alone, takes three quarters of the stage-1 signal current (3:1, 12 dB less at c1).
      - strong (strong_gain, strong_lv_voltage, strong_vce, strong_soa) and agc at every corner
-     - @D1@
+     - Fixed for mode 1. At -8 dBm mode 1 gives -4.5, -4.9 and -5.1 dB at typical, slow_cold and fast_hot, the largest npn13G2 Vce is 1.26 V with no SOA warning, and the agc run completes at every corner with 0 of 15 checkpoints missed (sign-off run of commit 8e2d2d0). The largest sg13_lv voltage is 1.3225 V at fast_hot against 1.32 V, open in signoff/pending (design notes 7.6). In mode 4 before the loop acts the detector still passes 1.32 V near -14 dBm (doc/burst.rst, signoff/pending).
    * - D2
      - critical
      - An off leg's reference floats at 0.23 to 0.34 V, so its unit bases pump up and conduct at strong input, and mode 1 gave 17.3 dB against 6.3 dB small-signal at -14 dBm.
      - The decoder's off lines hold each off leg's reference at ground through an sg13_hv NMOS, beside the PD pull-down.
      - strong (strong_gain) at every corner
-     - @D2@
+     - Fixed. Mode 1 at -14 dBm gives -3.7, -2.4 and -4.8 dB against 15.3, 17.0 and 13.9 dB of mode-2 small-signal gain (sign-off run of commit 8e2d2d0). The first hold devices were sg13_lv and saw 1.216 V at typical, so they are sg13_hv (design notes 7.2).
    * - D3
      - major
      - Anything that lowers c1 in mode 1 lowers what the detector reads, so a sustained input above T3 would leave mode 1 and come back, a cycle of about 1.6 us.
      - Comparator 3 takes an exit tap at 2/60 of VREF in mode 1, switched by the decoder in ref_ladder. The controller's rules are unchanged.
      - strong (exit_margin) at every corner. The logic bench belongs to the next step.
-     - @D3@
+     - Fixed. The exit's rising trip lies 2.44, 3.01 and 2.09 dB below T3 at typical, slow_cold and fast_hot (sign-off run of commit 8e2d2d0), and the falling trip at which the loop leaves lies lower by the hysteresis (design notes 7.3).
    * - D4
      - major
      - A PD pulse shorter than a clock period can power the analog blocks down and up unseen by the controller, and the wakeup post returned 0 for a stage current that never left its band.
      - The wakeup post fails a release before which a stage current did not fall below 1% of its own on value, with a test of a PD that did nothing. The synchroniser set asynchronously by PD comes with the logic bench.
      - wakeup at every corner, tests/test_wakeup.py
-     - @D4@
+     - The post's check is built and tested, and the wakeup runs of commit 8e2d2d0 at typical and slow_cold and a signoff sim run at fast_hot pass it. The controller's part is not built yet (signoff/pending).
    * - D5
      - major
      - A static model misses the transistors' step by about 4.4 dB, and the agc post printed no step level when a run stopped.
@@ -244,17 +244,17 @@ extracted core.
      - The wakeup burst, the thresholds ramp's end and the flash ramp had been moved away from the strong-input stop.
      - `make burst` records the largest abrupt burst in mode 4 that each corner runs through for 150 ns with the loop acting (doc/burst.rst).
      - doc/burst.rst
-     - @D6@
+     - Recorded. The largest abrupt burst that runs through is 0, -2 and -16 dBm at typical, slow_cold and fast_hot at reltol 1e-3, with every level's device voltages. The wakeup burst, the flash ramp and the thresholds ramp are kept where they were (design notes 7.8).
    * - D7
      - minor
      - Capacitance-only extraction can't see the drop along the stage-2 collector and ground buses, estimated at 6 to 9 mV plus 3 to 5 mV against 14 mV of headroom margin.
      - The four stage-2 cascodes are spread along the unit row, q2c is 3.6 um of Metal3 and Metal4, and the ground bus 4.6 um of Metal3 to TopMetal1.
      - stage_headroom at slow_cold, design notes 7.5
-     - @D7@
+     - Fixed in the redrawn core. By hand the worst unit loses about 2 mV (design notes 7.5), and stage_headroom is 0.414 V at slow_cold (sign-off run of commit 8e2d2d0).
    * - D8
      - minor
      - Two crossing runs failed their operating point: sparam at fast_hot_low in mode 3 and power at slow_hot.
-     - @D8FIX@
+     - Every crossing run starts ngspice with option noopiter from crossings/crossings.toml, so its operating point is found by gmin stepping without the first plain Newton solve that sent an HBT temperature to NaN.
      - make crossings (doc/crossings.rst)
-     - @D8@
+     - Fixed. All 20 crossing runs of the redrawn core give figures; power misses 16 mW only at fast_cold and fast_wcs, where VCC is 1.65 V and the row does not apply (doc/crossings.rst).
 

@@ -18,33 +18,36 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the CI run of commit 7a09904 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on both configurations), unless a row says otherwise. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run of CI prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic.
+The figures below come from a sign-off run of commit 8e2d2d0 (`signoff run signoff/sniffhold.toml` in a fresh clone, after `make rtl layout`), unless a row says otherwise. Between that commit and the submitted one only the wakeup deck's trtol and the records changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | 8.8, 14.9, 18.4, 22.7 | 10.6, 16.6, 20.0, 24.3 | 7.4, 13.6, 17.1, 21.5 | sparam, extracted core |
-| Gain span, least step (dB) | at least 9, 2 | 13.9, 3.48 | 13.7, 3.44 | 14.1, 3.52 | sparam, extracted core |
-| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 117 | 84 | 152 | sparam, extracted core |
-| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.1 | -17.5 | -15.9 | sparam, extracted core |
-| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -22.3 | -16.6 | -23.2 | sparam, extracted core |
+| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -2.2, 15.3, 18.8, 23.2 | 0.0, 17.0, 20.5, 24.8 | -3.9, 13.9, 17.5, 21.8 | sparam, extracted core |
+| Gain span, least step (dB) | at least 9, 2 | 25.3, 3.51 | 24.8, 3.46 | 25.8, 3.55 | sparam, extracted core |
+| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 126 | 90 | 165 | sparam, extracted core |
+| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.2 | -17.5 | -16.2 | sparam, extracted core |
+| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -21.6 | -16.4 | -23.0 | sparam, extracted core |
 | Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
-| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.82 | 1.47 | 2.08 | noise, extracted core |
-| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 21.7 | 23.3 | 20.4 | core (signoff/lna_core.toml), extracted core |
-| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.7 | 79.8 | 65.5 | wakeup, extracted core |
-| det - rep at the end of blanking, worst stored mode (mV) | | 1.05 | 0.91 | 0.90 | wakeup, extracted core |
-| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | no figure, the run stops at 0.922 us, near -13.6 dBm | agc, extracted core |
-| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -24.6, -21.3, -16.9 | -26.9, -23.5, -19.1 | -22.4, -19.1, -15.8 before the stop (signoff sim of commit d503f0c) | agc, extracted core |
+| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.89 | 1.53 | 2.17 | noise, extracted core |
+| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 22.1 | 23.8 | 20.7 | core (`signoff run signoff/lna_core.toml` on the redrawn core), extracted core |
+| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.7 | 80.0 | 65.6 (signoff sim with trtol 3, design notes 7.7) | wakeup, extracted core |
+| det - rep at the end of blanking, worst stored mode (mV) | | 1.04 | 0.91 | 0.88 (signoff sim with trtol 3) | wakeup, extracted core |
+| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | 0 of 15 | agc, extracted core |
+| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -24.6, -21.3, -18.0 | -26.9, -23.5, -19.1 | -23.5, -20.2, -15.8 | agc, extracted core |
 | Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
-| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -26.0, -22.5, -18.5 | -28.4, -24.8, -20.6 | -24.1, -20.7, -16.8 | flash, extracted core |
+| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -26.5, -23.0, -19.0 | -29.0, -25.4, -21.2 | -24.6, -21.1, -17.2 | flash, extracted core |
+| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -3.7, -4.5, 15.3 | -2.4, -4.9, 17.0 | -4.8, -5.1, 13.9 | strong, extracted core |
+| T3 and mode-1 exit on 100 dB/us rising ramps (dBm of ramp level), margin (dB) | margin at least 1 (project row) | -17.9, -20.3, 2.44 | -20.2, -23.2, 3.01 | -16.0, -18.1, 2.09 | strong, extracted core |
+| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.214 | 1.100 | 1.3225, not met (design notes 7.6) | strong, extracted core |
+| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.145, 0 | 1.261, 0 | 1.173, 0 | strong, extracted core |
+| Largest abrupt burst in mode 4 that runs for 150 ns (dBm) | | 0 | -2 | -16 | `make burst`, doc/burst.rst, extracted core |
 | Active power, mode 4 (mW) | at most 16 | 14.5 | | | power, extracted core |
 | Power-down current (uA) | below 10 (stretch) | | | 7.5 | pdcurrent, extracted core |
-| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.60, 0.45, 0.48 | | thresholds, extracted core |
-| Thresholds without mismatch, 10 dB/us ramp, T1, T2, T3 (dBm) | | -29.1, -25.5, -21.4 | -31.2, -27.6, -23.3 | -27.4, -23.9, -20.0 | thresholds at 10 dB/us, signoff sim of commit 45335b3 at slow_cold and of 4d1338d at typical and fast_hot (design notes 5.2 and 2.15), extracted core |
-| c1 amplitude and detector change at T1, 10 dB/us ramp (mV) | at least 90 and 70 (architecture budget) | 125.5 to 125.7, 85.3 to 86.4 | 114 to 116, 85 to 87 | 134.2 to 134.7, 83.3 to 85.2 | the same runs, samples 1 to 3 at slow_cold and 1 and 2 at the others, extracted core |
+| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.76, 0.74, 0.52 | | thresholds, extracted core |
 
-The 100 dB/us ramp of the thresholds rows trips 3.65 to 3.69 dB above a 10 dB/us ramp, and on three samples its deviations lie within 0.035 dB of the slow ramp's (design notes 5.2). The planted swapped-taps fault gives one order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints. The transient stop behind the fast_hot failure of the gain-mode sequence is described in the design notes. The CI run took 137.3 core-minutes in all (31.9 minutes on 8 cores), within the 160 core-minutes budgeted for the sign-off; the agc runs at typical and slow_cold stay over their own 720 s (design notes 3.6).
+The input P1dB and two-tone IP3 of each mode are recorded in doc/linearity.rst (`make linearity`, outside CI). The burst record lists the device voltages at each level. In mode 4 the detector's sg13_lv devices pass 1.32 V near -14 dBm at typical, so the input range within ratings before the loop acts lies below that level (signoff/pending). The planted swapped-taps fault gives an order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
-The drawn core measures 472 x 121 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
+The drawn core measures 491 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
 ![lna_core layout](doc/plots/lna_core_layout.png)
 
@@ -57,7 +60,7 @@ make setup agc     # the agc bench of the whole macro at the typical corner
 make setup test    # the controller views and the pytest suite
 ```
 
-`make layout` draws the core into build/gds/lna_core.gds, `make signoff` runs the whole sign-off, `make crossings` runs the shortest benches at the crossing corners into doc/crossings.rst, and `bash .ci/run` runs CI.
+`make layout` draws the core into build/gds/lna_core.gds, `make signoff` runs the whole sign-off, `make crossings` runs the shortest benches at the crossing corners into doc/crossings.rst, `make burst` records the largest burst in mode 4 into doc/burst.rst, `make linearity` records P1dB and IP3 into doc/linearity.rst, and `bash .ci/run` runs CI. The last three run outside CI.
 
 ## 3 Sign-off
 
@@ -92,6 +95,7 @@ The sources are arranged as follows.
 | benches/ | the ngspice decks of the sign-off benches, and block decks in benches/blocks/ |
 | layout/ | the gdstk script that draws lna_core from the kit's PCells, and `make layout` |
 | crossings/ | the crossing corners of `make crossings` |
+| burst/, linearity/ | the configurations and make rules of `make burst` and `make linearity` |
 | sniffhold/ | the measurement code that the benches run |
 | scripts/ | the sizing-table sweep of npn13G2 (`make tables`) and the set-up script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
