@@ -10,6 +10,7 @@ all: rtl
 
 include synth/rtl.mk
 include layout/layout.mk
+include linearity/linearity.mk
 include burst/burst.mk
 
 setup:

@@ -1035,3 +1035,17 @@ every run with `option noopiter`, so the operating point is found by gmin
 stepping, which ends in an ordinary Newton solve at the deck's own
 tolerances. On the redrawn core all 20 crossing runs give figures
 (doc/crossings.rst, make crossings on commit 8b873a5).
+
+7.10 Mode 1 above -8 dBm
+------------------------
+
+The linearity record (doc/linearity.rst, schematic core) gives every mode a
+P1dB above the level at which the loop enters it, with 6.8 dB of least margin
+in mode 3 and 2.9 dB in mode 2. In mode 1 the gain does not compress by 0 dBm
+at fast_hot, and it rises by 4.0 dB at typical and 7.7 dB at fast_hot towards
+0 dBm on the staircase, while up to -8 dBm the strong bench shows it falling
+(-2.2 dB small-signal, -3.7 and -4.5 dB at -14 and -8 dBm at typical,
+extracted core). Above the -8 dBm end of the specified range the off legs'
+bases swing far enough to conduct on RF peaks although their references are
+held at ground. This lies outside the range that the rows judge, and it is
+not fixed.

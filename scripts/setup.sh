@@ -10,7 +10,7 @@ apt-get update -qq
 apt-get install -y -qq make patch coreutils > /dev/null
 
 # Python packages
-python3 -m pip install --quiet --no-cache-dir numpy scikit-rf matplotlib pytest gdstk
+python3 -m pip install --quiet --no-cache-dir numpy scipy scikit-rf matplotlib pytest gdstk
 
 # tools that come with the machine image
 for tool in ngspice iverilog vvp yosys signoff; do
