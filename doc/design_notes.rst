@@ -1045,7 +1045,7 @@ in mode 3 and 2.9 dB in mode 2. In mode 1 the gain does not compress by 0 dBm
 at fast_hot, and it rises by 4.0 dB at typical and 7.7 dB at fast_hot towards
 0 dBm on the staircase, while up to -8 dBm the strong bench shows it falling
 (-2.2 dB small-signal, -3.7 and -4.5 dB at -14 and -8 dBm at typical,
-extracted core). Above the -8 dBm end of the specified range the off legs'
-bases swing far enough to conduct on RF peaks although their references are
-held at ground. This lies outside the range that the rows judge, and it is
-not fixed.
+extracted core). The cause above the -8 dBm end of the specified range was
+not looked for. Off-leg units that conduct on RF peaks, as in note 7.2, are
+one candidate that no run has checked. It lies outside the range that the
+rows judge, and it is not fixed.

@@ -168,7 +168,7 @@ table, with the state of the circuit that is committed here.
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
      - P1dB and IP3 in each mode in the datasheet, from a recorded make target.
      - the datasheet step
-     - Not built yet. Listed in signoff/pending.
+     - `make linearity` is built and recorded on the schematic core (doc/linearity.rst), with every mode's P1dB above its entry level. The extracted record is not made yet (signoff/pending).
    * - S7
      - major
      - A lossless output match shows c2 about 490 ohm, and the hand estimate gave stage 2 only 0.33 V of Vce at slow_cold.

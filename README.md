@@ -45,7 +45,7 @@ The figures below come from a sign-off run of commit 8e2d2d0 (`signoff run signo
 | Power-down current (uA) | below 10 (stretch) | | | 7.5 | pdcurrent, extracted core |
 | Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.76, 0.74, 0.52 | | thresholds, extracted core |
 
-The input P1dB and two-tone IP3 of each mode are recorded in doc/linearity.rst (`make linearity`, outside CI). The burst record lists the device voltages at each level. In mode 4 the detector's sg13_lv devices pass 1.32 V near -14 dBm at typical, so the input range within ratings before the loop acts lies below that level (signoff/pending). The planted swapped-taps fault gives an order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+The input P1dB and two-tone IP3 of each mode are recorded in doc/linearity.rst (`make linearity` on the schematic core, outside CI), and every mode's P1dB lies above the level at which the loop enters it. The burst record lists the device voltages at each level. In mode 4 the detector's sg13_lv devices pass 1.32 V near -14 dBm at typical, so the input range within ratings before the loop acts lies below that level (signoff/pending). The planted swapped-taps fault gives an order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 The drawn core measures 491 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
