@@ -979,18 +979,39 @@ are hand figures, not a simulation.
 7.6 sg13_lv voltages at fast_hot
 --------------------------------
 
-At fast_hot VDD is 1.32 V itself, so any node held at a rail that RF moves
-by a millivolt takes a device past 1.32 V. In mode 1 at -8 dBm the strong
-bench gives 1.3225 V, across devices whose gate is comparator 2's latch node
-g (xpo2, xpi, xphl), which rests 2.5 mV below ground after the comparator has
-switched, and 1.3211 V across the leg-4 NAND, whose output off4 rises 1.1 mV
-above VDD. Without RF the same run gives 1.3200 V. Three attempts left the
-figure in place: a 10 fF cap_cmim on g (1.32247 V, unchanged), the hold run
-at reltol 1e-4 in place of 1e-3 (1.32258 V, so the offset is not numerical),
-and the window cut to the settled part of the hold, after the 2 ns level step
-(1.32247 V, since the worst sample lies inside it). The cap was removed and
-the window is the whole hold. At typical the figure is 1.214 V. The row is
-open in signoff/pending with this figure.
+At fast_hot VDD is 1.32 V itself, so any node held at a rail that moves by a
+millivolt takes a device past 1.32 V. In mode 1 at -8 dBm the strong bench
+gave 1.3225 V, across devices whose gate is comparator 2's output node g
+(xpo2, xpi, xphl), which fell 2.5 mV below ground during the hold. Without RF
+the same run gives 1.3200 V. The first three attempts left the figure in
+place: a 10 fF cap_cmim on g (1.32247 V), the hold run at reltol 1e-4 in
+place of 1e-3 (1.32258 V, so the offset is not numerical), and the window cut
+to the settled part of the hold (1.32247 V). The cap was removed and the
+window is the whole hold.
+
+The waveform then showed the cause. During the -8 dBm hold comparator 2
+approaches its trip, r1 falls by 40 mV over 20 ns, and g falls with it while
+the output pull-down XNO2 is still on. XNO2 was 4u/4u, and the charge that
+its long channel gives up as its gate falls is pushed into g, since g is
+held only by XNO2 itself. A cap to ground does not help, because the shift
+is quasi-static. XNO1 and XNO2 are now 1u/1u, at the same W/L as the diodes
+they mirror, and g stays within 0.5 mV of ground. The comparator's output
+also moves faster, so on the 100 dB/us ramps of the strong bench T3 and the
+mode-1 exit came 0.8 and 1.2 dB lower at fast_hot (signoff sim of the strong
+bench at fast_hot on the schematic blocks and extracted core, before and
+after the change).
+
+With that change the figure is 1.3211 V. What remains is RF ripple of 0.3 to
+1.1 mV on control lines that sit at a rail: the leg-4 off line (1.1 mV above
+VDD), the detector's pdb (0.64 mV), off2 (0.58 mV), comparator 2's gb
+(0.44 mV), steer_on (0.33 mV) and pd_analog (0.73 mV below ground). Each is
+coupled through the gate-drain overlap of a switch whose drain carries RF,
+such as the hv hold pull-downs on the leg reference nodes and the
+detector's PD switches on x and xr. A filter on each line would cut its
+ripple but not to zero, and with VDD equal to the limit a ripple of any size
+on such a line exceeds it. The row is therefore out of reach at fast_hot
+with this supply, and it stays in signoff/pending with the figure of the
+last CI run. At typical and slow_cold it is met with 0.1 V or more to spare.
 
 7.7 Wakeup burst at fast_hot
 ----------------------------
@@ -1049,3 +1070,32 @@ extracted core). The cause above the -8 dBm end of the specified range was
 not looked for. Off-leg units that conduct on RF peaks, as in note 7.2, are
 one candidate that no run has checked. It lies outside the range that the
 rows judge, and it is not fixed.
+
+7.11 Run time of the strong-input step
+--------------------------------------
+
+The CI run of the strong-input step took 187.6 core-minutes for the whole of
+.ci/run, against 160 for the sign-off. A profile of one thresholds run at
+slow_cold (ngspice rusage, 15.6k time points, 4.2 Newton iterations a point)
+showed device evaluation taking 80% of the time, and the MOS devices most of
+that: merging the 32 stage-1 reference HBTs of hbt_bias into four in a copy
+saved 2%, while the detector's 67 MOS instances were a quarter of the MOS in
+the deck. The detector's parallel units are now one multi-finger instance
+per group, as the mirror, comparators and ladder had been since note 3.6.
+The kit gives a multi-finger instance the mismatch spread of its separate
+units. In a copy of the mismatch-free thresholds deck this cut the run from
+102.6 to 93.1 s, and moved the three trips by 0.07 to 0.08 dB, which is the
+shared diffusion of the fingers. Note 6.1 had kept the separate units
+because merging them moved the fast_hot stage-1 stop into the wakeup burst.
+With the wakeup deck at trtol 3 (note 7.7) the merged detector runs through
+that burst at fast_hot and settles in 65.7 ns (signoff sim of the wakeup
+bench).
+
+Two other savings were tried and not taken. Trapezoidal integration saved 20%
+of the thresholds run, but its transient gain to c1 varied by 0.5 dB between
+-32 and -30 dBm, where gear's stayed within 0.12 dB, and its T1 moved by
+0.4 dB. Turning the RF of the thresholds ramp on at the ramp's start, without
+the 20 ns at -33 dBm ahead of it, saves 20 ns of RF in 140, but T1 then trips
+before the detector has settled on the ramp. Its nominal T1 moved by 0.7 dB
+and the T1 deviations of samples 1 and 2 fell from 0.18 and 0.22 dB to 0.09
+and 0.14 dB, while T2 and T3 moved by 0.01 dB or less, so the primer stays.

@@ -91,8 +91,8 @@ XNX2   r2     r1     vss    vss    sg13_lv_nmos w=2u   l=4u    ng=1   ; equal to
 * ---------------------------------------------------------------------------
 * Output stage
 * ---------------------------------------------------------------------------
-XNO1   m1     r2     vss    vss    sg13_lv_nmos w=4u   l=4u    ng=1   ; mirrors XNL2's current, same W/L
-XNO2   g      r1     vss    vss    sg13_lv_nmos w=4u   l=4u    ng=1   ; mirrors XNL1's current, same W/L
+XNO1   m1     r2     vss    vss    sg13_lv_nmos w=1u   l=1u    ng=1   ; mirrors XNL2's current at the same W/L, short so little channel charge
+XNO2   g      r1     vss    vss    sg13_lv_nmos w=1u   l=1u    ng=1   ; as XNO1: a 4u/4u device pushed g 2.5 mV below ground as r1 fell
 XPO1   m1     m1     vdd    vdd    sg13_lv_pmos w=4u   l=1u    ng=1   ; PMOS mirror diode, W/L 4 for headroom at 1.08 V
 XPO2   g      m1     vdd    vdd    sg13_lv_pmos w=4u   l=1u    ng=1   ; equal to XPO1, single-ended output
 XNG    g      pd     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1   ; holds g low in PD, minimum size

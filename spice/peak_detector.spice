@@ -30,39 +30,25 @@ XPOFF2  xr     pdb    vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u ng=1        ; sa
 * ---------------------------------------------------------------------------
 * Bias distribution
 * ---------------------------------------------------------------------------
-* 2 uA PMOS units of 2u/4u: five take the 10 uA port current, five feed the
-* clamp stack and two feed the 4 uA sink bus.
-XPB1    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
-XPB2    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
-XPB3    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
-XPB4    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
-XPB5    ibias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; 2 uA unit, L=4u for matching
-XPS1    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
-XPS2    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
-XPS3    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
-XPS4    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
-XPS5    bias   ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; clamp stack unit, same as XPB
-XPN1    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; sink bus feed, same as XPB
-XPN2    nbias  ibias  vdd    vdd    sg13_lv_pmos w=2u   l=4u    ng=1        ; sink bus feed, same as XPB
-* sink bus diode, four 1 uA units like the sinks
-XNB1    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
-XNB2    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
-XNB3    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
-XNB4    nbias  nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA sink unit, L=8u for matching
+* 2 uA PMOS fingers of 2u/4u: five take the 10 uA port current, five feed
+* the clamp stack and two feed the 4 uA sink bus. Each group of parallel
+* fingers is one multi-finger instance, which the kit gives the mismatch
+* spread of its separate units at a fraction of the run time.
+XPB     ibias  ibias  vdd    vdd    sg13_lv_pmos w=10u  l=4u    ng=5        ; five 2 uA fingers, L=4u for matching
+XPS     bias   ibias  vdd    vdd    sg13_lv_pmos w=10u  l=4u    ng=5        ; clamp stack feed, five fingers as XPB
+XPN     nbias  ibias  vdd    vdd    sg13_lv_pmos w=4u   l=4u    ng=2        ; sink bus feed, two fingers as XPB
+* sink bus diode, four 1 uA fingers like the sinks
+XNB     nbias  nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; four 1 uA fingers, L=8u for matching
 
 * ---------------------------------------------------------------------------
 * Clamp bias
 * ---------------------------------------------------------------------------
-* Five 8u/1u units over one 4u/1u unit at about 15 times the follower
+* Five 8u/1u fingers over one 4u/1u device at about 15 times the follower
 * density put det at 78 mV with no signal at slow_cold and 147 mV at
 * fast_hot, low enough for the comparator tails at 1.08 V. When cold the
 * discharge sinks sit near the edge of saturation, for detector and replica
 * alike. Shared by detector and replica, so its own mismatch cancels.
-XMS1    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
-XMS2    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
-XMS3    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
-XMS4    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
-XMS5    bias   bias   s1     vss    sg13_lv_nmos w=8u   l=1u    ng=1        ; 2 uA unit of the clamp stack
+XMS     bias   bias   s1     vss    sg13_lv_nmos w=40u  l=1u    ng=5        ; five 2 uA fingers of the clamp stack
 XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1        ; half width at 10 uA, sets det's no-signal level
 XCB     bias   vss    cap_cmim w=10u l=10u                                  ; holds bias against the clamp's RF current
 
@@ -70,31 +56,20 @@ XCB     bias   vss    cap_cmim w=10u l=10u                                  ; ho
 * Detector
 * ---------------------------------------------------------------------------
 * 216 fF against about 35 fF on node a loads c1 with 30 fF. Clamp and
-* follower are four 2u/1u instances each, 8 um2 of gate apiece, which is all
+* follower are four 2u/1u fingers each, 8 um2 of gate apiece, which is all
 * that node a can carry at that load.
 XCC     c1     a      cap_cmim w=12u l=12u                                  ; 216 fF coupling, 30 fF load on c1
-XMD1    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
-XMD2    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
-XMD3    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
-XMD4    bias   bias   a      vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; clamp unit, 8 um2 per side in all
+XMD     bias   bias   a      vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; clamp, four 2u/1u fingers, 8 um2 in all
 XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA clamp sink, sink unit
-XMF1    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
-XMF2    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
-XMF3    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
-XMF4    x      a      det    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; follower unit, node a load
+XMF     x      a      det    vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; follower, four fingers, node a load
 * PMOS charger, three times the follower current onto the hold node. The
 * charger pole at x runs at the follower's sub-uA current, so its gates are
-* kept small; 8u/4u units gave a 55 to 71 ns attack.
+* kept small; 8u/4u fingers gave a 55 to 71 ns attack.
 XPX     x      x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger diode, 16 um2 on x keeps the pole fast
-XPC1    det    x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger unit, 3:1 onto the hold node
-XPC2    det    x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger unit, 3:1 onto the hold node
-XPC3    det    x      vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; charger unit, 3:1 onto the hold node
+XPC     det    x      vdd    vdd    sg13_lv_pmos w=6u   l=2u    ng=3        ; charger, three fingers, 3:1 onto the hold node
 * 4 uA discharge into about 0.45 pF with the comparator gates, 8.9 mV/ns;
 * the follower idles at 1.3 uA, so attack and release stay near 13 ns
-XND1    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
-XND2    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
-XND3    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
-XND4    det    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA discharge unit
+XND     det    nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; discharge, four 1 uA fingers
 XCH     det    vss    cap_cmim w=10u l=10u                                  ; hold cap, sets release with XND
 XCWA    a      vss    cparasitic c=2f                                       ; wire load
 XCWD    det    vss    cparasitic c=5f                                       ; wire load
@@ -105,23 +80,12 @@ XCWD    det    vss    cparasitic c=5f                                       ; wi
 * Same devices, currents and capacitors as the detector, so det and rep
 * follow one another through wake-up at every corner.
 XCCR    ar     vss    cap_cmim w=12u l=12u                                  ; stands in for XCC, c1 is an AC ground
-XMDR1   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
-XMDR2   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
-XMDR3   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
-XMDR4   bias   bias   ar     vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMD
+XMDR    bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; as XMD
 XNAR    ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XNA
-XMFR1   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
-XMFR2   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
-XMFR3   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
-XMFR4   xr     ar     rep    vss    sg13_lv_nmos w=2u   l=1u    ng=1        ; as XMF
+XMFR    xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; as XMF
 XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPX
-XPCR1   rep    xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPC
-XPCR2   rep    xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPC
-XPCR3   rep    xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPC
-XNDR1   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
-XNDR2   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
-XNDR3   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
-XNDR4   rep    nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XND
+XPCR    rep    xr     vdd    vdd    sg13_lv_pmos w=6u   l=2u    ng=3        ; as XPC
+XNDR    rep    nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; as XND
 XCHR    rep    vss    cap_cmim w=10u l=10u                                  ; as XCH
 XCWAR   ar     vss    cparasitic c=2f                                       ; wire load, as XCWA
 XCWR    rep    vss    cparasitic c=5f                                       ; wire load, as XCWD
