@@ -12,6 +12,7 @@ include synth/rtl.mk
 include layout/layout.mk
 include linearity/linearity.mk
 include burst/burst.mk
+include flow/flow.mk
 
 setup:
 	bash scripts/setup.sh
