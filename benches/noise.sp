@@ -1,6 +1,6 @@
 Sniffhold noise figure at maximum gain
 * ---------------------------------------------------------------------------
-* noise.sp  noise figure in mode 4 from 5.1 to 5.3 GHz
+* noise.sp  noise figure of each mode from 5.1 to 5.3 GHz
 * ---------------------------------------------------------------------------
 .include ../spice/sniffhold_analog.spice
 
@@ -55,5 +55,37 @@ setplot noise1
 let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_m4_db = vecmax(nf_db)
 print nf_m4_db
+
+* wide sweep for the datasheet's NF plot
+noise v(rfout) vin lin 51 4e9 6.5e9
+setplot noise3
+let nf_wide_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise_m4.dat nf_wide_db
+
+* the lower modes, for the datasheet
+alterparam en2_level=0
+alterparam en1_level=1
+reset
+noise v(rfout) vin lin 21 5.1e9 5.3e9
+setplot noise5
+let nf_m3_db = vecmax(10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50)))
+print nf_m3_db
+
+alterparam en1_level=0
+alterparam en0_level=1
+reset
+noise v(rfout) vin lin 21 5.1e9 5.3e9
+setplot noise7
+let nf_m2_db = vecmax(10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50)))
+print nf_m2_db
+
+alterparam en0_level=0
+reset
+noise v(rfout) vin lin 21 5.1e9 5.3e9
+setplot noise9
+let nf_m1_db = vecmax(10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50)))
+print nf_m1_db
 .endc
 .end

@@ -57,12 +57,20 @@ reset
 sp lin 1451 0.5e9 15e9
 let Rbase = 50
 wrs2p sparam_m1.s2p
+op
+let icc_m1_ma = -i(vcc) * 1e3
+let idd_m1_ma = -i(vdd) * 1e3
+print icc_m1_ma idd_m1_ma
 
 alterparam en0_level=1
 reset
 sp lin 1451 0.5e9 15e9
 let Rbase = 50
 wrs2p sparam_m2.s2p
+op
+let icc_m2_ma = -i(vcc) * 1e3
+let idd_m2_ma = -i(vdd) * 1e3
+print icc_m2_ma idd_m2_ma
 
 alterparam en0_level=0
 alterparam en1_level=1
@@ -70,6 +78,10 @@ reset
 sp lin 1451 0.5e9 15e9
 let Rbase = 50
 wrs2p sparam_m3.s2p
+op
+let icc_m3_ma = -i(vcc) * 1e3
+let idd_m3_ma = -i(vdd) * 1e3
+print icc_m3_ma idd_m3_ma
 
 alterparam en1_level=0
 alterparam en2_level=1
@@ -77,9 +89,12 @@ reset
 sp lin 1451 0.5e9 15e9
 let Rbase = 50
 wrs2p sparam_m4.s2p
+op
+let icc_m4_ma = -i(vcc) * 1e3
+let idd_m4_ma = -i(vdd) * 1e3
+print icc_m4_ma idd_m4_ma
 
 * headroom in mode 4, the emitter drop of every unit that is on counted
-op
 let vce_q1  = v(xdut.xcore.q1c) - v(xdut.e1)
 let vce_qc1 = v(xdut.c1) - v(xdut.xcore.q1c)
 let vce_qc2 = v(xdut.c2) - v(xdut.xcore.q2c)

@@ -85,8 +85,10 @@ def reduce(sweeps):
         wide = _window(frequency, *STABILITY_HZ)
         k_least = min(k_least, rollett_k(s[wide]).min())
         band = _window(frequency, *BAND_HZ)
-        s11_worst = max(s11_worst, (20 * np.log10(abs(s[band, 0, 0]))).max())
-        s22_worst = max(s22_worst, (20 * np.log10(abs(s[band, 1, 1]))).max())
+        figures[f"s11_m{mode}_db"] = (20 * np.log10(abs(s[band, 0, 0]))).max()
+        figures[f"s22_m{mode}_db"] = (20 * np.log10(abs(s[band, 1, 1]))).max()
+        s11_worst = max(s11_worst, figures[f"s11_m{mode}_db"])
+        s22_worst = max(s22_worst, figures[f"s22_m{mode}_db"])
     figures["k_min"] = k_least
     figures["s11_max_db"] = s11_worst
     figures["s22_max_db"] = s22_worst

@@ -172,8 +172,9 @@ def test_command_prints_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_from(result.stdout)
-    assert list(figures) == ["s21_m1_db", "s21_m2_db", "s21_m3_db", "s21_m4_db",
-                             "span_db", "step_min_db", "k_min", "s11_max_db", "s22_max_db"]
+    assert list(figures) == ["s21_m1_db", "s21_m2_db", "s21_m3_db", "s21_m4_db", "span_db", "step_min_db",
+                             *(f"s{port}_m{mode}_db" for mode in (1, 2, 3, 4) for port in (11, 22)),
+                             "k_min", "s11_max_db", "s22_max_db"]
     assert figures["s21_m3_db"] == pytest.approx(17.5, abs=1e-3)
     assert figures["span_db"] == pytest.approx(14.0, abs=1e-3)
 
@@ -221,3 +222,17 @@ def test_not_a_number_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Match of each mode for the datasheet
+# ---------------------------------------------------------------------------
+
+def test_match_of_each_mode_is_its_own():
+    sweeps = {mode: (FREQUENCY, amplifier(10.0 + mode, s11=0.02 * mode, s22=0.2 / mode)) for mode in sparam.MODES}
+    figures = sparam.reduce(sweeps)
+    for mode in sparam.MODES:
+        assert figures[f"s11_m{mode}_db"] == pytest.approx(20 * np.log10(0.02 * mode), abs=1e-6)
+        assert figures[f"s22_m{mode}_db"] == pytest.approx(20 * np.log10(0.2 / mode), abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(figures["s11_m4_db"], abs=1e-9)
+    assert figures["s22_max_db"] == pytest.approx(figures["s22_m1_db"], abs=1e-9)
