@@ -34,6 +34,7 @@ module gain_controller (
     // -----------------------------------------------------------------------
 
     logic pd_meta;
+    logic pd_meta_n;
     logic pd_sync;
     logic asleep;
     logic clock_enable;
@@ -46,14 +47,28 @@ module gain_controller (
     // clock gate has a hold race, even in zero-delay gate simulation. The PD
     // synchroniser is reset by rst_n itself, because the reset synchroniser
     // runs on the gated clock.
+    //
+    // pd_meta is the kit's flop with asynchronous set and reset, placed by
+    // hand because the Yosys front end takes one asynchronous control per
+    // flop. PD sets it, so a pulse shorter than a clock period still reaches
+    // pd_sync for one cycle and blanking follows its release. The set wins
+    // while rst_n is low as well.
+    sg13g2_sdfbbp_1 pd_meta_flop (
+        .Q       (pd_meta),
+        .Q_N     (pd_meta_n),
+        .CLK     (!clk),
+        .D       (pd),
+        .RESET_B (rst_n),
+        .SCD     (1'b0),
+        .SCE     (1'b0),
+        .SET_B   (!pd)
+    );
+
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) begin
-            pd_meta <= 1'b0;
+        if (!rst_n)
             pd_sync <= 1'b0;
-        end else begin
-            pd_meta <= pd;
+        else
             pd_sync <= pd_meta;
-        end
 
     // The gate closes only after the gated flops have seen pd_sync once, so
     // the counters are cleared on that last edge before the clock stops.
