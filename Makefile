@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sniffhold.toml
 
-.PHONY: all setup tables test agc signoff crossings datasheet-plots pending clean
+.PHONY: all setup tables test agc signoff crossings datasheet datasheet-plots pending clean
 
 all: rtl
 
@@ -32,7 +32,11 @@ signoff: rtl layout
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
 
-# DATASHEET_RUN names the sign-off run in build/signoff/sniffhold on every plot
+# DATASHEET_RUN names the sign-off run in build/signoff/sniffhold, as the
+# datasheet and every plot give it
+datasheet: datasheet-plots
+	$(PYTHON) scripts/datasheet.py --run build/signoff/sniffhold --label "$(DATASHEET_RUN)"
+
 datasheet-plots:
 	@test -n "$(DATASHEET_RUN)" || { echo "set DATASHEET_RUN to the run that the plots come from"; exit 1; }
 	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/sniffhold --label "$(DATASHEET_RUN)"
