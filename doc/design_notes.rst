@@ -692,6 +692,20 @@ format a queue with %p. The testbench monitors each output on its own, the
 demand decoder is a casez on the whole vector, and the queue is printed with a
 loop.
 
+4.3 PD pulse shorter than a clock period
+----------------------------------------
+
+PD reaches the analog blocks straight from the pin, while the controller
+sampled it on the falling clock edge. A PD pulse that fell between two edges
+powered the analog blocks down and up unseen, so no blanking followed the
+release, and a comparator glitch in that window was taken as a step down and
+held for 64 cycles. The logic bench's PD-pulse case (pulses of 0.5 to 6 ns,
+each followed by a six-cycle flash glitch) failed three of its four placements
+on that RTL. The synchroniser's first flop is now the kit's sg13g2_sdfbbp_1,
+whose asynchronous set is driven by PD, so any pulse reaches the second flop
+and blanking follows. Yosys's front end takes one asynchronous control a flop,
+so the cell is placed by hand in the RTL, as the clock gate is.
+
 5 Thresholds bench
 ==================
 

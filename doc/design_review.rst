@@ -112,7 +112,7 @@ The cases of the second review are listed in the following table.
      - Rule 4 read literally restarts the hold count on every change between two higher demands, so a flash alternating between 000 and 001 from mode 1 never climbs.
      - The count advances on every cycle whose demand lies above the present mode, whatever its value, and restarts otherwise.
      - the controller's directed test (alternating case from mode 1)
-     - Fixed in the RTL and covered by the directed test on the RTL and the gate netlist. The self-checking logic bench is not built yet.
+     - Fixed in the RTL. The directed test and the self-checking logic bench (alternating case from mode 1, against the reference model on the RTL and the gate netlist) both pass it (logic bench, signoff sim run, 0 failures).
 
 
 
@@ -232,7 +232,7 @@ extracted core.
      - A PD pulse shorter than a clock period can power the analog blocks down and up unseen by the controller, and the wakeup post returned 0 for a stage current that never left its band.
      - The wakeup post fails a release before which a stage current did not fall below 1% of its own on value, with a test of a PD that did nothing. The synchroniser set asynchronously by PD comes with the logic bench.
      - wakeup at every corner, tests/test_wakeup.py
-     - The post's check is built and tested, and the wakeup runs of commit 8e2d2d0 at typical and slow_cold and a signoff sim run at fast_hot pass it. The controller's part is not built yet (signoff/pending).
+     - Fixed. The post's check is built and tested. The PD synchroniser's first flop is the kit's sg13g2_sdfbbp_1, set asynchronously by PD, so a pulse of any width is followed by blanking. The logic bench's PD-pulse case (pulses of 0.5 to 6 ns) fails 3 of its 4 placements on the earlier RTL and passes on the present one (RTL and gate netlist, 0 failures), and the wakeup runs with the new gate netlist at typical settle in 70.5 ns (signoff sim).
    * - D5
      - major
      - A static model misses the transistors' step by about 4.4 dB, and the agc post printed no step level when a run stopped.

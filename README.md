@@ -60,7 +60,7 @@ make setup agc     # the agc bench of the whole macro at the typical corner
 make setup test    # the controller views and the pytest suite
 ```
 
-`make layout` draws the core into build/gds/lna_core.gds, `make signoff` runs the whole sign-off, `make crossings` runs the shortest benches at the crossing corners into doc/crossings.rst, `make burst` records the largest burst in mode 4 into doc/burst.rst, `make linearity` records P1dB and IP3 into doc/linearity.rst, and `bash .ci/run` runs CI. The last three run outside CI.
+`make layout` draws the core into build/gds/lna_core.gds, `make signoff` runs the whole sign-off, `make crossings` runs the shortest benches at the crossing corners into doc/crossings.rst, `make burst` records the largest burst in mode 4 into doc/burst.rst, `make linearity` records P1dB and IP3 into doc/linearity.rst, `make fading` records the envelope model's fading runs into doc/fading.rst, `make flow` runs the controller's OpenROAD flow into build/flow, `make datasheet DATASHEET_RUN=...` writes doc/datasheet.rst and its plots from the sign-off run in build/signoff/sniffhold, and `bash .ci/run` runs CI. Crossings, burst, linearity and fading run outside CI.
 
 ## 3 Sign-off
 
@@ -92,12 +92,15 @@ The sources are arranged as follows.
 |---|---|
 | spice/ | one subcircuit a file: the leaf cells, the analog top `sniffhold_analog`, the tops `sniffhold` and `sniffhold_cosim`, and the controller's d_cosim view |
 | rtl/, synth/ | the SystemVerilog controller and `make rtl`, which builds its kit-cell netlist and gate netlist into build/rtl/ |
+| logic/ | the controller's self-checking logic bench with its reference model, and its reset test |
+| flow/ | the stock OpenROAD flow of the controller (`make flow`) and its constraints |
+| model/ | the envelope model of the gain loop, its model bench and the fading records (`make fading`) |
 | benches/ | the ngspice decks of the sign-off benches, and block decks in benches/blocks/ |
 | layout/ | the gdstk script that draws lna_core from the kit's PCells, and `make layout` |
 | crossings/ | the crossing corners of `make crossings` |
 | burst/, linearity/ | the configurations and make rules of `make burst` and `make linearity` |
 | sniffhold/ | the measurement code that the benches run |
-| scripts/ | the sizing-table sweep of npn13G2 (`make tables`) and the set-up script |
+| scripts/ | the sizing-table sweep of npn13G2 (`make tables`), the datasheet generator (`make datasheet`) and the set-up script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the pytest suite and its inputs |
-| doc/ | the design review, the design notes and the plots |
+| doc/ | the datasheet, the design review, the design notes, the records and the plots |
