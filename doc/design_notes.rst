@@ -1113,3 +1113,19 @@ the 20 ns at -33 dBm ahead of it, saves 20 ns of RF in 140, but T1 then trips
 before the detector has settled on the ramp. Its nominal T1 moved by 0.7 dB
 and the T1 deviations of samples 1 and 2 fell from 0.18 and 0.22 dB to 0.09
 and 0.14 dB, while T2 and T3 moved by 0.01 dB or less, so the primer stays.
+
+7.12 Linearity of the extracted core
+------------------------------------
+
+The linearity record now runs the extracted core (doc/linearity.rst, make
+linearity on commit 48fac7c, all 24 runs complete). Its small-signal gain is
+2.2 to 2.9 dB above the schematic record's, as the sparam bench's is, and
+every input P1dB lies 4.4 to 8.1 dB lower. In modes 4 to 2 the P1dB is -26.7
+to -27.5 dBm at typical, -28.2 to -29.0 dBm at slow_cold and -25.0 to
+-25.9 dBm at fast_hot, so stage 2 still compresses first (review finding S6).
+Mode 2's P1dB lies 1.4 to 2.0 dB below the level at which the loop enters
+mode 2, so the architecture's goal is missed there, while mode 3 keeps 2.0 dB
+and mode 1 4.2 dB. The entry levels of the record are the static trips of
+an earlier thresholds run. The remedy of S6, a capacitive divider at each
+stage-2 base, changes the drawn core and is not made. The goal is open in
+signoff/pending.
