@@ -1119,8 +1119,9 @@ and 0.14 dB, while T2 and T3 moved by 0.01 dB or less, so the primer stays.
 
 The linearity record now runs the extracted core (doc/linearity.rst, make
 linearity on commit 48fac7c, all 24 runs complete). Its small-signal gain is
-2.2 to 2.9 dB above the schematic record's, as the sparam bench's is, and
-every input P1dB lies 4.4 to 8.1 dB lower. In modes 4 to 2 the P1dB is -26.7
+2.2 to 2.9 dB above the schematic record's, as the sparam bench's is. In
+modes 4 to 2 every input P1dB lies 4.1 to 10.1 dB lower, and in mode 1 7.3
+and 10.9 dB lower at slow_cold and typical. In modes 4 to 2 the P1dB is -26.7
 to -27.5 dBm at typical, -28.2 to -29.0 dBm at slow_cold and -25.0 to
 -25.9 dBm at fast_hot, so stage 2 still compresses first (review finding S6).
 Mode 2's P1dB lies 1.4 to 2.0 dB below the level at which the loop enters
