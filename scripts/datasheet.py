@@ -431,9 +431,10 @@ the -8 dBm end of the specified range are given in the following table
 carries an abrupt burst at full gain. The largest abrupt 5.2 GHz burst that
 the macro runs through for 150 ns with the loop acting comes from the burst
 record (doc/burst.rst, runs on commit {burst_commit}), which also lists the
-device voltages at every level. In mode 4 the detector's sg13_lv devices pass
-1.32 V from about -15 dBm, so the input range within the device ratings before
-the loop acts ends there.
+device voltages at every level. In mode 4 a -14 dBm burst already takes the
+detector's sg13_lv devices to 1.42 V at typical and 1.73 V at slow_cold, so the
+input range within the device ratings before the loop acts lies below
+-14 dBm.
 
 {strong}
 

@@ -18,34 +18,37 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from a sign-off run of commit 8e2d2d0 (`signoff run signoff/sniffhold.toml` in a fresh clone, after `make rtl layout`), unless a row says otherwise. Between that commit and the submitted one only the wakeup deck's trtol and the records changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic.
+The figures below come from the CI rehearsal of commit eb58cd9 (`bash .ci/run` in a fresh clone beside the shared documents, empty HOME), unless a row says otherwise. Between that commit and the submitted one only the records, the pending list, the datasheet and its generator, and the envelope model with its bench changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -2.2, 15.3, 18.8, 23.2 | 0.0, 17.0, 20.5, 24.8 | -3.9, 13.9, 17.5, 21.8 | sparam, extracted core |
+| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -2.2, 15.2, 18.8, 23.1 | -0.1, 17.0, 20.4, 24.7 | -4.0, 13.9, 17.4, 21.8 | sparam, extracted core |
 | Gain span, least step (dB) | at least 9, 2 | 25.3, 3.51 | 24.8, 3.46 | 25.8, 3.55 | sparam, extracted core |
-| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 126 | 90 | 165 | sparam, extracted core |
-| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.2 | -17.5 | -16.2 | sparam, extracted core |
+| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 125 | 89 | 164 | sparam, extracted core |
+| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.3 | -17.6 | -16.2 | sparam, extracted core |
 | S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -21.6 | -16.4 | -23.0 | sparam, extracted core |
 | Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
 | NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.89 | 1.53 | 2.17 | noise, extracted core |
-| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 22.1 | 23.8 | 20.7 | core (`signoff run signoff/lna_core.toml` on the redrawn core), extracted core |
-| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.7 | 80.0 | 65.6 (signoff sim with trtol 3, design notes 7.7) | wakeup, extracted core |
-| det - rep at the end of blanking, worst stored mode (mV) | | 1.04 | 0.91 | 0.88 (signoff sim with trtol 3) | wakeup, extracted core |
+| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 22.1 | 23.8 | 20.7 | core (`signoff run signoff/lna_core.toml`), extracted core |
+| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.5 | 80.0 | 65.7 | wakeup, extracted core |
+| det - rep at the end of blanking, worst stored mode (mV) | | 0.92 | 0.76 | 0.79 | wakeup, extracted core |
 | Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | 0 of 15 | agc, extracted core |
-| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -24.6, -21.3, -18.0 | -26.9, -23.5, -19.1 | -23.5, -20.2, -15.8 | agc, extracted core |
+| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -25.8, -22.4, -18.0 | -28.0, -23.5, -20.2 | -23.5, -20.2, -15.8 | agc, extracted core |
 | Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
-| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -26.5, -23.0, -19.0 | -29.0, -25.4, -21.2 | -24.6, -21.1, -17.2 | flash, extracted core |
-| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -3.7, -4.5, 15.3 | -2.4, -4.9, 17.0 | -4.8, -5.1, 13.9 | strong, extracted core |
-| T3 and mode-1 exit on 100 dB/us rising ramps (dBm of ramp level), margin (dB) | margin at least 1 (project row) | -17.9, -20.3, 2.44 | -20.2, -23.2, 3.01 | -16.0, -18.1, 2.09 | strong, extracted core |
-| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.214 | 1.100 | 1.3225, not met (design notes 7.6) | strong, extracted core |
-| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.145, 0 | 1.261, 0 | 1.173, 0 | strong, extracted core |
-| Largest abrupt burst in mode 4 that runs for 150 ns (dBm) | | 0 | -2 | -16 | `make burst`, doc/burst.rst, extracted core |
-| Active power, mode 4 (mW) | at most 16 | 14.5 | | | power, extracted core |
-| Power-down current (uA) | below 10 (stretch) | | | 7.5 | pdcurrent, extracted core |
-| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.76, 0.74, 0.52 | | thresholds, extracted core |
+| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -27.2, -23.6, -19.6 | -29.3, -25.6, -21.5 | -25.4, -21.9, -18.0 | flash, extracted core |
+| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -3.7, -4.6, 15.2 | -2.4, -4.9, 17.0 | -4.8, -5.1, 13.8 | strong, extracted core |
+| T3 and mode-1 exit on 100 dB/us rising ramps (dBm of ramp level), margin (dB) | margin at least 1 (project row) | -18.6, -21.2, 2.64 | -20.5, -23.6, 3.14 | -16.9, -19.4, 2.49 | strong, extracted core |
+| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.207 | 1.106 | 1.3211, out of reach (design notes 7.6) | strong, extracted core |
+| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.146, 0 | 1.259, 0 | 1.173, 0 | strong, extracted core |
+| Largest abrupt burst in mode 4 that runs for 150 ns (dBm) | | 0 | -2 | -16 | `make burst` on commit 4b0fd06, doc/burst.rst, extracted core |
+| Input P1dB, modes 4, 3, 2, 1 (dBm) | above each mode's entry level (goal) | -26.7, -27.1, -27.5, -16.4 | -28.2, -28.6, -29.0, -19.1 | -25.0, -25.4, -25.9, above 0 | `make linearity` on commit 48fac7c, doc/linearity.rst, extracted core; mode 2 misses its goal |
+| Active power, mode 4 (mW) | at most 16 | 14.51 | | | power, extracted core |
+| Power-down current (uA) | below 10 (stretch) | | | 7.39 | pdcurrent, extracted core |
+| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.61, 0.66, 0.53 | | thresholds, extracted core |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
+| Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
 
-The input P1dB and two-tone IP3 of each mode are recorded in doc/linearity.rst (`make linearity` on the schematic core, outside CI), and every mode's P1dB lies above the level at which the loop enters it. The burst record lists the device voltages at each level. In mode 4 the detector's sg13_lv devices pass 1.32 V near -14 dBm at typical, so the input range within ratings before the loop acts lies below that level (signoff/pending). The planted swapped-taps fault gives an order error in the flash bench at every corner, and the core's planted layout fault fails LVS, so both are caught. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 The drawn core measures 491 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
