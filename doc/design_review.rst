@@ -168,7 +168,7 @@ table, with the state of the circuit that is committed here.
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
      - P1dB and IP3 in each mode in the datasheet, from a recorded make target.
      - the datasheet step
-     - `make linearity` is built and recorded on the schematic core (doc/linearity.rst), with every mode's P1dB above its entry level. The extracted record is not made yet (signoff/pending).
+     - Recorded on the extracted core (doc/linearity.rst, make linearity on commit 48fac7c). Stage 2 still compresses first, with an input P1dB of -25.0 to -29.0 dBm in modes 4 to 2. Mode 2's P1dB lies 1.4 to 2.0 dB below the level at which the loop enters it, so the goal is missed there and open in signoff/pending (design notes 7.12). The divider at the stage-2 bases is not made.
    * - S7
      - major
      - A lossless output match shows c2 about 490 ohm, and the hand estimate gave stage 2 only 0.33 V of Vce at slow_cold.
@@ -214,19 +214,19 @@ extracted core.
      - The modes act on stage 2 alone, so c1 carries the whole strong input. At -8 dBm in mode 1 c1 swung from 0.45 to 3.08 V, the detector's node a reached 1.96 V across sg13_lv devices, and at fast_hot every transient stopped in the stage-1 cascode near -13.6 dBm.
      - A steering cascode of twelve npn13G2 Nx=8 devices from q1c to VCC, on in mode 1 alone, takes three quarters of the stage-1 signal current (3:1, 12 dB less at c1).
      - strong (strong_gain, strong_lv_voltage, strong_vce, strong_soa) and agc at every corner
-     - Fixed for mode 1. At -8 dBm mode 1 gives -4.5, -4.9 and -5.1 dB at typical, slow_cold and fast_hot, the largest npn13G2 Vce is 1.26 V with no SOA warning, and the agc run completes at every corner with 0 of 15 checkpoints missed (sign-off run of commit 8e2d2d0). The largest sg13_lv voltage is 1.3225 V at fast_hot against 1.32 V, open in signoff/pending (design notes 7.6). In mode 4 before the loop acts the detector still passes 1.32 V near -14 dBm (doc/burst.rst, signoff/pending).
+     - Fixed for mode 1. At -8 dBm mode 1 gives -4.6, -4.9 and -5.1 dB at typical, slow_cold and fast_hot, the largest npn13G2 Vce is 1.26 V with no SOA warning, and the agc run completes at every corner with 0 of 15 checkpoints missed (CI rehearsal of commit eb58cd9). The largest sg13_lv voltage is 1.3211 V at fast_hot against 1.32 V, where VDD equals the limit and RF ripple on rail-held control lines exceeds it; it is recorded as out of reach after three attempts (design notes 7.6, signoff/pending). In mode 4 before the loop acts the detector still passes 1.32 V near -14 dBm (doc/burst.rst, signoff/pending).
    * - D2
      - critical
      - An off leg's reference floats at 0.23 to 0.34 V, so its unit bases pump up and conduct at strong input, and mode 1 gave 17.3 dB against 6.3 dB small-signal at -14 dBm.
      - The decoder's off lines hold each off leg's reference at ground through an sg13_hv NMOS, beside the PD pull-down.
      - strong (strong_gain) at every corner
-     - Fixed. Mode 1 at -14 dBm gives -3.7, -2.4 and -4.8 dB against 15.3, 17.0 and 13.9 dB of mode-2 small-signal gain (sign-off run of commit 8e2d2d0). The first hold devices were sg13_lv and saw 1.216 V at typical, so they are sg13_hv (design notes 7.2).
+     - Fixed. Mode 1 at -14 dBm gives -3.7, -2.4 and -4.8 dB against 15.2, 17.0 and 13.8 dB of mode-2 small-signal gain (CI rehearsal of commit eb58cd9). The first hold devices were sg13_lv and saw 1.216 V at typical, so they are sg13_hv (design notes 7.2).
    * - D3
      - major
      - Anything that lowers c1 in mode 1 lowers what the detector reads, so a sustained input above T3 would leave mode 1 and come back, a cycle of about 1.6 us.
      - Comparator 3 takes an exit tap at 2/60 of VREF in mode 1, switched by the decoder in ref_ladder. The controller's rules are unchanged.
      - strong (exit_margin) at every corner. The logic bench belongs to the next step.
-     - Fixed. The exit's rising trip lies 2.44, 3.01 and 2.09 dB below T3 at typical, slow_cold and fast_hot (sign-off run of commit 8e2d2d0), and the falling trip at which the loop leaves lies lower by the hysteresis (design notes 7.3).
+     - Fixed. The exit's rising trip lies 2.64, 3.14 and 2.49 dB below T3 at typical, slow_cold and fast_hot (CI rehearsal of commit eb58cd9), and the falling trip at which the loop leaves lies lower by the hysteresis (design notes 7.3).
    * - D4
      - major
      - A PD pulse shorter than a clock period can power the analog blocks down and up unseen by the controller, and the wakeup post returned 0 for a stage current that never left its band.
@@ -250,7 +250,7 @@ extracted core.
      - Capacitance-only extraction can't see the drop along the stage-2 collector and ground buses, estimated at 6 to 9 mV plus 3 to 5 mV against 14 mV of headroom margin.
      - The four stage-2 cascodes are spread along the unit row, q2c is 3.6 um of Metal3 and Metal4, and the ground bus 4.6 um of Metal3 to TopMetal1.
      - stage_headroom at slow_cold, design notes 7.5
-     - Fixed in the redrawn core. By hand the worst unit loses about 2 mV (design notes 7.5), and stage_headroom is 0.414 V at slow_cold (sign-off run of commit 8e2d2d0).
+     - Fixed in the redrawn core. By hand the worst unit loses about 2 mV (design notes 7.5), and stage_headroom is 0.414 V at slow_cold (CI rehearsal of commit eb58cd9).
    * - D8
      - minor
      - Two crossing runs failed their operating point: sparam at fast_hot_low in mode 3 and power at slow_hot.
