@@ -13,6 +13,7 @@ include layout/layout.mk
 include linearity/linearity.mk
 include burst/burst.mk
 include flow/flow.mk
+include model/model.mk
 
 setup:
 	bash scripts/setup.sh
