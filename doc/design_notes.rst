@@ -135,7 +135,7 @@ detector's block run with a 170 mV step at c1 and the wakeup bench with its
 since note 3.8).
 
 2.2 Replica offset from wide devices
------------------------------------
+------------------------------------
 
 The first replica used wide single-finger PMOS (32 um and 96 um) where the
 main detector used 8 um units, and det - rep read 34 mV with no signal. The
@@ -301,7 +301,7 @@ compliance. The budget miss was left open. A smaller drop under the units
 would leave the 4u/2u bias fingers less drain voltage, and it was not tried.
 
 2.15 Detector swing at T1 over the corners
------------------------------------------
+------------------------------------------
 
 The architecture asks for at least 90 mV at c1 and a detector change of at
 least 70 mV at T1. The 10 dB/us ramp from -40 dBm of note 5.2 was run at
@@ -1130,3 +1130,38 @@ and mode 1 4.2 dB. The entry levels of the record are the static trips of
 an earlier thresholds run. The remedy of S6, a capacitive divider at each
 stage-2 base, changes the drawn core and is not made. The goal is open in
 signoff/pending.
+
+7.13 Envelope model
+-------------------
+
+The model (model/) steps the input level through the c1 gain of the mode,
+the detector's static curve with first-order attack and release, the three
+comparators and the mode-1 exit with their hysteresis and delay, and a
+cycle-by-cycle copy of the controller's rules with its synchronisers. Every
+parameter comes from block runs at the bench's own corner. The swing at c1
+is taken from a short transient in each mode rather than from the AC gain,
+since it lies 0.1 to 0.15 dB above it. The detector run caps its time step
+at 12 ps, because with ngspice's own step control its curve near T1 lay 2 to
+5 mV off a run at reltol 1e-4, and the capped run came within about 1 mV of
+it.
+
+On the bench's 10 dB/us transistor ramp the model steps 0.50 dB late at every
+corner (signoff sim of the model bench on commit da7dc23), which is two clock
+cycles (780.5 ns against 830.1 ns at typical). In the typical ramp the
+transistors' det - rep lay 3 to 9 mV above the block curve at the same swing
+at c1, while a 150 ns run in a fixed mode held the swing at c1 steady, so the
+difference lies in the detector's reading on the slow ramp. The cause was
+not looked for further, and the row holds with half its margin.
+
+A slip that moves the block runs moves the transistor ramp with them, so
+model_first_step can't catch it (review finding D5). The model's own swing at
+c1 at T1 therefore has a project row at typical, at least 90 mV from the
+architecture (116 mV clean). A ladder segment written 4.336u in place of
+43.36u puts tap1 near 2.6/54.6 of VREF, the swing falls to 66 mV, and the row
+fails, while model_first_step stays at 0.50 dB.
+
+The fading records (doc/fading.rst, make fading) show the loop stepping down
+at the start of each burst and climbing back in the gaps, which are longer
+than the 1.6 us hold, so it changes mode about 3000 times a second walking
+and 4700 in a vehicle. With the extracted core's P1dB (note 7.12) 33 to 39%
+of the burst time lies above the P1dB of the mode then applied.

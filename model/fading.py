@@ -61,6 +61,14 @@ class Channel:
         return 10 * numpy.log10(numpy.maximum(numpy.abs(field) ** 2, 1e-12))
 
 
+def linearity_core(path=LINEARITY):
+    """The netlist of lna_core that the linearity record ran, as the record states it."""
+    match = re.search(r"lna_core\s+ran\s+as\s+its\s+(\w+)\s+netlist", Path(path).read_text())
+    if not match:
+        raise MeasurementError(f"{path} does not say which lna_core netlist it ran")
+    return match[1]
+
+
 def p1db_levels(path=LINEARITY, corner="typical"):
     """{mode: input P1dB in dBm} of one corner from the linearity record; 'above X' reads as X."""
     if not path.is_file():
@@ -178,7 +186,7 @@ def report(results, loop, p1db, parameters_path, source, command):
         "",
         f"The model parameters come from {source} ({parameters_path}).",
         "The input P1dB of each mode at the typical corner is taken from the Sniffhold",
-        "linearity record, section 2, whose runs used the schematic core, and a P1dB above",
+        f"linearity record, section 2, whose runs used the {linearity_core()} core, and a P1dB above",
         "0 dBm is counted as 0 dBm.",
         "",
         "2 Results",

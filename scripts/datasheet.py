@@ -165,7 +165,7 @@ def spread(samples, index):
 # Sheet
 # ---------------------------------------------------------------------------
 
-def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows):
+def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, model_label):
     per_corner = {corner: rf_table(run, lin, corner) for corner in CORNERS}
     samples = run.samples()
     thresholds = [spread(samples, index) for index in (1, 2, 3)]
@@ -230,9 +230,11 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows):
         model = "\n".join([
             "The envelope model of the gain loop (model/) takes its parameters from block runs at each corner",
             "and predicts the input level of the first mode step on the model bench's own 10 dB/us ramp. The",
-            "following table gives it against the transistors on that ramp.",
+            f"following table gives it against the transistors on that ramp ({model_label}). The swing at c1",
+            "at which comparator 1 trips comes from the model's block runs.",
             "",
             table(["Figure", "Limit", *CORNERS], model_rows),
+            "",
             "",
         ])
 
@@ -261,6 +263,12 @@ def model_table(run):
                                                for c in CORNERS]],
         ["First step, model (dBm)", "", *[fixed(run.value("model", c, "first_step_dbm_model"), 2) for c in CORNERS]],
         ["Difference (dB)", "at most 1", *[fixed(run.value("model", c, "first_step_err_db"), 2) for c in CORNERS]],
+        ["Static T1, T2, T3 and mode-1 exit of the model (dBm)", "",
+         *[", ".join(fixed(run.value("model", c, f"{name}_static_dbm"), 1) for name in ("t1", "t2", "t3", "exit"))
+           for c in CORNERS]],
+        ["Swing at c1 at T1 (mV)", "at least 90 at typical", *[fixed(run.value("model", c, "c1_t1_mv"), 1)
+                                                               for c in CORNERS]],
+        ["det - rep at T1 (mV)", "", *[fixed(run.value("model", c, "vdet_t1_mv"), 1) for c in CORNERS]],
     ]
     return rows
 
@@ -481,14 +489,17 @@ def main(arguments=None):
     parser.add_argument("--label", required=True, help="the sign-off run, as the datasheet names it")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--no-model", action="store_true", help="leave out the model table")
+    parser.add_argument("--model-run", help="a run folder whose spec/model holds the model bench, if not --run")
+    parser.add_argument("--model-label", default="", help="that run, as the datasheet names it")
     options = parser.parse_args(arguments)
     try:
         run = Run(options.run)
         lin, lin_source = linearity(ROOT / "doc" / "linearity.rst")
         burst, burst_commit = bursts(ROOT / "doc" / "burst.rst")
         size = core_size(ROOT / "build" / "gds" / "lna_core.gds")
-        model_rows = None if options.no_model else model_table(run)
-        text = render(run, options.label, lin, lin_source, burst, burst_commit, size, model_rows)
+        model_rows = None if options.no_model else model_table(Run(options.model_run) if options.model_run else run)
+        model_label = options.model_label or options.label
+        text = render(run, options.label, lin, lin_source, burst, burst_commit, size, model_rows, model_label)
     except (SheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
