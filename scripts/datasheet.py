@@ -190,8 +190,9 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
         ["T3 in mode 2 and the mode-1 exit on 100 dB/us ramps (dBm)",
          *[f"{fixed(run.value('strong', corner, 't3_dbm'))}, {fixed(run.value('strong', corner, 'exit_dbm'))}"
            for corner in CORNERS]],
-        ["Exit below T3 (dB)", *row3("strong", "exit_margin_db", 2)],
-        ["Gain-mode checkpoints missed in the agc sequence", *row3("agc", "mode_errors", 0)],
+        ["Flash trip order errors (at most 0)", *row3("flash", "order_errors", 0)],
+        ["Exit below T3 (dB, at least 1)", *row3("strong", "exit_margin_db", 2)],
+        ["Gain-mode checkpoints missed in the agc sequence (at most 0)", *row3("agc", "mode_errors", 0)],
     ])
     mismatch = table(["Threshold", "Mismatch-free trip (dBm)", "Sigma (dB)", "Worst deviation (dB)", "Limit (dB)"],
                      [[f"T{index}", fixed(nominal, 2), fixed(sigma, 3), fixed(worst, 2), "1"]
@@ -242,7 +243,8 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
                            rf_typical=per_corner["typical"], rf_slow_cold=per_corner["slow_cold"],
                            rf_fast_hot=per_corner["fast_hot"], general=general, trips=trips, mismatch=mismatch,
                            count=len(samples), strong=strong, wake=wake, power=power, logic=logic, model=model,
-                           width=fixed(width), height=fixed(height), peak_ghz=fixed(peak_frequency(run), 2))
+                           width=fixed(width), height=fixed(height), peak_ghz=fixed(peak_frequency(run), 2),
+                           lv_fast_hot=fixed(run.value("strong", "fast_hot", "lv_max_v"), 4))
 
 
 def peak_frequency(run):
@@ -479,7 +481,19 @@ blocks are schematics.
 =============
 
 Every row of the specification that is not met, with its figure and reason,
-is listed in signoff/pending, which CI prints.
+is listed in signoff/pending, which CI prints. At the time of the run the
+following items were open:
+
+- the largest sg13_lv terminal voltage in mode 1 at -8 dBm at fast_hot,
+  {lv_fast_hot} V against 1.32 V, where VDD equals the limit and RF ripple on
+  control lines held at a rail exceeds it (out of reach after three attempts)
+- the detector's sg13_lv ratings in mode 4 before the loop acts, from a
+  -14 dBm burst on
+- mode 2's input P1dB, which lies below the level at which the loop enters
+  mode 2 (section 4)
+- the run time of the whole sign-off on the slowest host of its kind
+- the budgets of the detector and comparator offsets, the detector's lag and
+  the mirror's compliance, which no row judges
 """
 
 
