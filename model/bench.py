@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from sniffhold.waves import MeasurementError, read_table, run_folder, setting
+from sniffhold.waves import MeasurementError, SUPPLIES, read_table, run_folder, setting
 
 from . import blocks
 from .envelope import EMF_0DBM, Loop, first_step, simulate
@@ -46,13 +46,7 @@ RAMP = """\
 .include "{root}/spice/sniffhold_cosim.spice"
 .include "{controller}"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-
+""" + SUPPLIES + """
 vclk   clks   0  pulse(0 {{vdd}} 5n 100p 100p 12.4n 25n)
 rclk   clks   clk    100
 vrst   rsts   0  pwl(0 0 110n 0 110.2n {{vdd}})

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from sniffhold.waves import MeasurementError, read_table
+from sniffhold.waves import FIXED_MODE, MeasurementError, SUPPLIES, read_table
 
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
@@ -57,22 +57,9 @@ SMALL_SIGNAL = """\
 .include "{netlist}"
 .include "{root}/spice/sniffhold_analog.spice"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-rpd    pd     0      100
+""" + SUPPLIES + """rpd    pd     0      100
 
-* fixed mode through kit buffers
-vsel0  sel0   0      {sel0}
-vsel1  sel1   0      {sel1}
-vsel2  sel2   0      {sel2}
-xleg0  leg_en0 sel0  vdd 0  sg13g2_buf_1
-xleg1  leg_en1 sel1  vdd 0  sg13g2_buf_1
-xleg2  leg_en2 sel2  vdd 0  sg13g2_buf_1
-
+""" + FIXED_MODE + """
 * noiseless source and load, so the input noise is the macro's own
 vin    emf    0      dc 0 ac 1
 rsrc   emf    rfin   50 noisy=0
@@ -106,22 +93,9 @@ LARGE_SIGNAL = """\
 .include "{netlist}"
 .include "{root}/spice/sniffhold_analog.spice"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-rpd    pd     0      100
+""" + SUPPLIES + """rpd    pd     0      100
 
-* fixed mode through kit buffers
-vsel0  sel0   0      {sel0}
-vsel1  sel1   0      {sel1}
-vsel2  sel2   0      {sel2}
-xleg0  leg_en0 sel0  vdd 0  sg13g2_buf_1
-xleg1  leg_en1 sel1  vdd 0  sg13g2_buf_1
-xleg2  leg_en2 sel2  vdd 0  sg13g2_buf_1
-
+""" + FIXED_MODE + """
 brf    emf    0      v = {emf} * sin(6.283185307 * {f_rf} * time)
 rsrc   emf    rfin   50
 rload  rfout  0      50
@@ -150,13 +124,7 @@ FLASH_BLOCKS = """\
 .include "{header}"
 .include "{netlist}"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-rpd    pd     0      100
+""" + SUPPLIES + """rpd    pd     0      100
 
 * mode through kit buffers; the RF-side sinks are held at 1.0 V
 vsel0  sel0   0      pwl({sel0})

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import devices
 from .strong import EMF_0DBM, F_RF, ngspice
-from .waves import MeasurementError, logic_levels, read_table, run_folder, setting
+from .waves import MeasurementError, SUPPLIES, logic_levels, read_table, run_folder, setting
 
 LEVELS = [float(word) for word in os.environ.get("BURST_LEVELS_DBM", "-20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0").split()]
 T_RESET = 110e-9
@@ -30,13 +30,7 @@ DECK = """\
 .include "{root}/spice/sniffhold_cosim.spice"
 .include "cosim.spice"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-
+""" + SUPPLIES + """
 * clock, reset, PD low
 vclk   clks   0  pulse(0 {{vdd}} 5n 100p 100p 12.4n 25n)
 rclk   clks   clk    100

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy
 from scipy.interpolate import CubicSpline
 
-from .waves import MeasurementError, read_table, run_folder
+from .waves import MeasurementError, SUPPLIES, read_table, run_folder
 
 # leg_en0, leg_en1 and leg_en2 of each gain mode
 MODES = {1: (0, 0, 0), 2: (1, 0, 0), 3: (0, 1, 0), 4: (0, 0, 1)}
@@ -187,13 +187,7 @@ DECK = """\
 .include "{netlist}"
 .include "{top}"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-rpd    pd     0      100
+""" + SUPPLIES + """rpd    pd     0      100
 
 * mode {mode} through kit buffers
 xleg0  leg_en0 {en0}  vdd 0  sg13g2_buf_1

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import devices
-from .waves import MeasurementError, read_table, run_folder, setting
+from .waves import FIXED_MODE, MeasurementError, SUPPLIES, read_table, run_folder, setting
 
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
@@ -36,22 +36,9 @@ DECK = """\
 .include "{netlist}"
 .include "{root}/spice/sniffhold_analog.spice"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-rpd    pd     0      100
+""" + SUPPLIES + """rpd    pd     0      100
 
-* fixed mode through kit buffers
-vsel0  sel0   0      {sel0}
-vsel1  sel1   0      {sel1}
-vsel2  sel2   0      {sel2}
-xleg0  leg_en0 sel0  vdd 0  sg13g2_buf_1
-xleg1  leg_en1 sel1  vdd 0  sg13g2_buf_1
-xleg2  leg_en2 sel2  vdd 0  sg13g2_buf_1
-
+""" + FIXED_MODE + """
 * RF level in dBm as a voltage, through the 50 ohm source
 vlevel level  0      pwl({level})
 brf    emf    0  v = {emf0} * pow(10, v(level) / 20) * sin(6.283185307 * {f_rf} * time)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import MeasurementError, read_table, run_folder, setting
+from .waves import MeasurementError, SUPPLIES, read_table, run_folder, setting
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
@@ -52,13 +52,7 @@ DECK = """\
 .include "{netlist}"
 .include "{root}/spice/sniffhold_analog.spice"
 
-vvcc   vcc    0      {{vcc}}
-vvdd   vdd    0      {{vdd}}
-iibias 0      ibias  50u
-ribias ibias  0      10meg
-vvref  vrefs  0      0.6
-rvref  vrefs  vref   100
-rpd    pd     0      100
+""" + SUPPLIES + """rpd    pd     0      100
 
 * mode 4 through kit buffers
 xleg0  leg_en0 0    vdd 0  sg13g2_buf_1

@@ -9,6 +9,32 @@ from pathlib import Path
 import numpy
 
 
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+# Parts of the command benches' deck templates, which str.format fills, so
+# the corner's .param names keep doubled braces.
+
+SUPPLIES = """\
+vvcc   vcc    0      {{vcc}}
+vvdd   vdd    0      {{vdd}}
+iibias 0      ibias  50u
+ribias ibias  0      10meg
+vvref  vrefs  0      0.6
+rvref  vrefs  vref   100
+"""
+
+FIXED_MODE = """\
+* fixed mode through kit buffers
+vsel0  sel0   0      {sel0}
+vsel1  sel1   0      {sel1}
+vsel2  sel2   0      {sel2}
+xleg0  leg_en0 sel0  vdd 0  sg13g2_buf_1
+xleg1  leg_en1 sel1  vdd 0  sg13g2_buf_1
+xleg2  leg_en2 sel2  vdd 0  sg13g2_buf_1
+"""
+
+
 class MeasurementError(Exception):
     """A bench output that is missing, garbled or does not hold what a figure needs."""
 
