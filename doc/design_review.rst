@@ -238,7 +238,7 @@ extracted core.
      - A static model misses the transistors' step by about 4.4 dB, and the agc post printed no step level when a run stopped.
      - The agc post prints the step levels reached, before it fails a stopped run. The dynamic model comes with the model step.
      - agc at every corner, tests/test_agc.py
-     - The agc post prints step3_dbm, step2_dbm and step1_dbm. The model is not built yet (signoff/pending).
+     - Fixed. The agc post prints step3_dbm, step2_dbm and step1_dbm. The dynamic envelope model (model/) takes detector attack and release, comparator trips, hysteresis and delay, the synchronisers and the clock from block runs at each corner, and on the model bench's 10 dB/us ramp it steps 0.50, 0.49 and 0.50 dB after the transistors at typical, slow_cold and fast_hot (signoff sim runs on commit da7dc23, design notes 7.13). The model fault is a ladder segment written 4.336u for 43.36u. It leaves model_first_step at 0.50 dB and drops the model's swing at c1 at T1 from 115.9 to 65.6 mV, which the project row model_t1_swing (at least 90 mV at typical) fails (`signoff run --only faults` of a private configuration that holds the model bench, that row and the fault, on commit 1fcf694, which reports the fault caught).
    * - D6
      - minor
      - The wakeup burst, the thresholds ramp's end and the flash ramp had been moved away from the strong-input stop.
