@@ -419,7 +419,7 @@ changes were made.
   clock and controller) took 8.4 s.
 
 The following table gives ngspice's analysis time of each run in the
-in-session sign-off run of commit ee45484, on 8 cores with three more ngspice
+sign-off run in the work tree of commit ee45484, on 8 cores with three more ngspice
 runs beside it. Eleven runs shared eight cores, so these times lie above the
 CPU times (a thresholds run alone took 130 s, and the times add up to more
 than the run's CPU time).
