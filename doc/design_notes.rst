@@ -1114,6 +1114,13 @@ before the detector has settled on the ramp. Its nominal T1 moved by 0.7 dB
 and the T1 deviations of samples 1 and 2 fell from 0.18 and 0.22 dB to 0.09
 and 0.14 dB, while T2 and T3 moved by 0.01 dB or less, so the primer stays.
 
+With these changes and the logic, reset, flow and model benches added, the
+CI run of commit e154ccc took 146.1 core-minutes for the whole .ci/run,
+alone on a host on which the same thresholds sample took 90 to 118 s against
+144 to 221 s in the loaded rehearsal before it. The earlier 187.6
+core-minutes were measured on another host, so the margin on the slowest host
+of this kind is not shown.
+
 7.12 Linearity of the extracted core
 ------------------------------------
 

@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the CI rehearsal of commit eb58cd9 (`bash .ci/run` in a fresh clone beside the shared documents, empty HOME), unless a row says otherwise. Between that commit and the submitted one only the records, the pending list, the datasheet and its generator, and the envelope model with its bench changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner.
+The figures below come from the CI run of commit e154ccc (`bash .ci/run` in a fresh clone beside the shared documents, empty HOME, alone on the machine), unless a row says otherwise; the CI rehearsal of commit eb58cd9 gave the same figures for every row that both runs have. Between commit e154ccc and the submitted one only the README, the datasheet and its plots, and the pending list changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -46,11 +46,11 @@ The figures below come from the CI rehearsal of commit eb58cd9 (`bash .ci/run` i
 | Power-down current (uA) | below 10 (stretch) | | | 7.39 | pdcurrent, extracted core |
 | Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.61, 0.66, 0.53 | | thresholds, extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
-| First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -29.20, -28.70, 0.50 | -31.19, -30.70, 0.49 | -27.59, -27.10, 0.50 | model, signoff sim runs on commit da7dc23, extracted core and envelope model |
-| Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 115.9 | 107.9 | 122.2 | model, signoff sim runs on commit da7dc23, extracted core |
+| First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -29.20, -28.70, 0.50 | -31.19, -30.70, 0.49 | -27.59, -27.10, 0.50 | model, extracted core and envelope model |
+| Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 115.9 | 107.9 | 122.2 | model, extracted core |
 | Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
 
-The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault (a ladder segment written ten times too short) came later and is judged by the T1-swing row; the fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault, a ladder segment written ten times too short, fails the T1-swing row, so all three faults of the macro are caught. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 The drawn core measures 491 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
