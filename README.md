@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the CI run of commit e154ccc (`bash .ci/run` in a fresh clone beside the shared documents, empty HOME, alone on the machine), unless a row says otherwise; the CI rehearsal of commit eb58cd9 gave the same figures for every row that both runs have. Between commit e154ccc and the submitted one only the README, the datasheet and its plots, and the pending list changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner.
+The figures below come from the CI run of commit e154ccc (`bash .ci/run` in a fresh clone beside the shared documents, empty HOME, alone on the machine), unless a row says otherwise; the CI rehearsal of commit eb58cd9 gave the same figures for every row that both runs have. Between commit e154ccc and the submitted one only the README, the datasheet and its plots, the design notes and the pending list changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
