@@ -1118,8 +1118,10 @@ With these changes and the logic, reset, flow and model benches added, the
 CI run of commit e154ccc took 146.1 core-minutes for the whole .ci/run,
 alone on a host on which the same thresholds sample took 90 to 118 s against
 144 to 221 s in the loaded rehearsal before it. The earlier 187.6
-core-minutes were measured on another host, so the margin on the slowest host
-of this kind is not shown.
+core-minutes were measured on another host. The CI run of commit 65999a4,
+which differs from e154ccc only in documents, took 179.4 core-minutes alone on
+the same host, with the same figures in every row, so the host's speed alone
+moves the total across the budget, and the margin is not shown.
 
 7.12 Linearity of the extracted core
 ------------------------------------
