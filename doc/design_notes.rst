@@ -405,7 +405,7 @@ changes were made.
   summed area draws the spread of its separate units; each ladder segment's
   length keeps its tap at the exact unit fraction (ref_ladder gives the
   sums). The same 80 ns took 43 s against 56 s, with the same iteration
-  count. The detector keeps its separate instances (note 6.1).
+  count. The detector kept its separate instances (note 6.1) until note 7.11.
 - The thresholds bench runs the mismatch-free run once for all samples of
   a corner, in a folder beside the sample folders keyed by the deck's
   inputs, and every run stops once the third comparator is set.
