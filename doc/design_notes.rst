@@ -1174,3 +1174,29 @@ at the start of each burst and climbing back in the gaps, which are longer
 than the 1.6 us hold, so it changes mode about 3000 times a second walking
 and 4700 in a vehicle. With the extracted core's P1dB (note 7.12) 33 to 39%
 of the burst time lies above the P1dB of the mode then applied.
+
+7.14 Linear solver
+------------------
+
+A thresholds sample at slow_cold spent a quarter of its run in ngspice's
+default Sparse 1.3 solver. Its matrix factor time was 46 s of 182 s, against
+24 s in the mismatch-free run of the same deck, with the same number of time
+points. KLU factored the same sample in 9.3 s and the whole run took 131 s,
+and its three trips moved by 10 ps or less (copies of the sample-12 and
+nominal decks of the CI run of commit d3cf1c6, run two at a time on this
+host).
+
+With KLU the operating point of the mode-1 trip deck at fast_hot failed in
+gmin and source stepping, while Sparse 1.3 had found it. A shunt of 1 Tohm
+at every node (rshunt) lets KLU find it, and it moves no figure of the
+strong bench at fast_hot in its printed digits, while the bench's three
+transient runs took 162 s against 255 s in that CI run. The sign-off
+configuration therefore gives every bench KLU with rshunt. A 1 Tohm shunt
+draws 1 pA a volt, against the 7.4 uA of the power-down current.
+
+KLU also prints "singular matrix" on its way into gmin stepping in runs
+whose operating point then converges. The strong and model benches had
+taken that message for a stop, so they now stop on the messages of an
+analysis that gives up (an error line, "timestep too small" or "simulation(s)
+aborted"), and a fixed-length run whose table ends early fails its bench.
+

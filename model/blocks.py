@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from sniffhold.waves import FIXED_MODE, MeasurementError, SUPPLIES, read_table
+from sniffhold.waves import FIXED_MODE, MeasurementError, SUPPLIES, ran_to, read_table, stopped
 
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
@@ -228,7 +228,7 @@ def ngspice(folder, label, deck, minutes=MINUTES):
     (Path(folder) / f"{label}.log").write_text(log)
     if done.returncode:
         raise MeasurementError(f"ngspice exited with {done.returncode} in {label}; see {folder}/{label}.log")
-    if re.search(r"timestep too small|singular matrix|simulation\(s\) aborted|^\s*error", log, re.I | re.M):
+    if stopped(log):
         raise MeasurementError(f"the {label} run stopped or failed; see {folder}/{label}.log")
     return log
 
@@ -266,6 +266,7 @@ def large_signal(folder, header, netlist, root, vdd, mode, level_dbm):
                                **{f"sel{bit}": vdd * level for bit, level in enumerate(MODE_PINS[mode])})
     ngspice(folder, label, deck)
     table = read_table(Path(folder) / f"{label}.dat", ["v(xdut.c1)"])
+    ran_to(table["time"], LARGE_SETTLE + LARGE_READ, label)
     return 20 * math.log10(half_swing(table["time"], table["v(xdut.c1)"], LARGE_SETTLE) / emf)
 
 
@@ -300,6 +301,7 @@ def detector_run(folder, header, netlist, vdd):
                       end + 2e-9, rf=True)
     ngspice(folder, "detector", deck)
     table = read_table(Path(folder) / "detector.dat", ["v(vdet)", "v(vrep)"])
+    ran_to(table["time"], end + 2e-9, "detector")
     return detector_parameters(table["time"], table["v(vdet)"] - table["v(vrep)"], attack, release, windows)
 
 
@@ -314,6 +316,7 @@ def comparator_runs(folder, header, netlist, vdd):
         ngspice(folder, label, deck)
         columns = ["v(vdet)", "v(vrep)", "v(cin)", "v(flash0)", "v(flash1)", "v(flash2)"]
         table = read_table(Path(folder) / f"{label}.dat", columns)
+        ran_to(table["time"], knots[-1][0], label)
         drive = table["v(cin)"] - table["v(vrep)"]
         found.append(flash_trips(table["time"], drive, [table[f"v(flash{index})"] for index in range(3)], vdd,
                                  switch))

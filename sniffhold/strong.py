@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from . import devices
-from .waves import FIXED_MODE, MeasurementError, SUPPLIES, read_table, run_folder, setting
+from .waves import FIXED_MODE, MeasurementError, SUPPLIES, ran_to, read_table, run_folder, setting, stopped
 
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
@@ -155,7 +155,7 @@ def ngspice(folder, label, deck):
     (folder / f"{label}.log").write_text(log)
     if done.returncode:
         raise MeasurementError(f"ngspice exited with {done.returncode} in {label}; see {folder / label}.log")
-    if re.search(r"timestep too small|singular matrix", log, re.I) or (
+    if stopped(log) or (
             re.search(r"simulation interrupted", log, re.I) and not re.search(r"condition met: stop", log)):
         raise MeasurementError(f"the {label} run stopped; see {folder / label}.log")
     return log
@@ -208,6 +208,7 @@ def main():
                                                    HOLD_ANALYSIS.format(t_end=f"{STRONG_END:.6g}"),
                                                    columns, vdd, header, netlist))
         table = read_table(folder / "mode1_strong.dat", columns)
+        ran_to(table["time"], STRONG_END, "mode1_strong")
         for level, start, end in STRONG:
             amplitude = fundamental(table["time"], table["v(rfout)"], start + SETTLE, end)
             figures[f"gain_m1_{-int(level)}_db"] = gain_db(amplitude, level)

@@ -39,6 +39,24 @@ class MeasurementError(Exception):
     """A bench output that is missing, garbled or does not hold what a figure needs."""
 
 
+# An operating point may print "singular matrix" on its way to gmin stepping,
+# as KLU does on most decks, and still converge; a run that gives up prints
+# one of these, or leaves its table short.
+STOPS = re.compile(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted")
+
+
+def stopped(log):
+    """True when an ngspice log shows an analysis that gave up."""
+    return bool(STOPS.search(log))
+
+
+def ran_to(time, end, label):
+    """Raise unless a fixed-length transient's table reaches its end time."""
+    if len(time) == 0 or time[-1] < end * (1 - 1e-6):
+        last = f"{time[-1] * 1e9:.3f} ns" if len(time) else "no time point"
+        raise MeasurementError(f"the {label} run ended at {last}, not {end * 1e9:.3f} ns")
+
+
 def read_table(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     path = Path(path)
