@@ -1188,9 +1188,10 @@ host).
 
 With KLU the operating point of the mode-1 trip deck at fast_hot failed in
 gmin and source stepping, while Sparse 1.3 had found it. A shunt of 1 Tohm
-at every node (rshunt) lets KLU find it, and it moves no figure of the
-strong bench at fast_hot in its printed digits, while the bench's three
-transient runs took 162 s against 255 s in that CI run. The sign-off
+at every node (rshunt) lets KLU find it. The strong bench at fast_hot then
+gave T3, the exit, lv_max_v and vce_max_v of that CI run to their printed
+digits and mode 1's gains within 0.006 dB, while its three transient runs
+took 162 s against 255 s (signoff sim). The sign-off
 configuration therefore gives every bench KLU with rshunt. A 1 Tohm shunt
 draws 1 pA a volt, against the 7.4 uA of the power-down current.
 
