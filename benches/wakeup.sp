@@ -14,9 +14,10 @@ Sniffhold wakeup bench
 * climb ends about 1.83 us after its wake, so the next PD comes 2.1 us after
 * it. The run holds an RF burst, so the controller runs in Icarus.
 * The burst is one clock cycle long, because its RF time points cost most
-* of the run. At -14 dBm det rises past T3 within it at every corner, and
-* mode 1 is taken after the burst, while det falls back. At fast_hot -16 dBm
-* did not reach mode 1, and -12 dBm stopped in the stage-1 cascode.
+* of the run. det rises past T3 within it at every corner, and mode 1 is
+* taken after the burst, while det falls back. The burst is -15 dBm because
+* at -14 dBm the stage-1 cascode's Vce reached 1.63 V at slow_cold, over the
+* npn13G2 rating of 1.6 V. At fast_hot -16 dBm did not reach mode 1.
 .param t_clock   = 25n
 .param t_edge    = 5n
 .param t_reset   = 110n
@@ -31,7 +32,7 @@ Sniffhold wakeup bench
 .param t_down_m3 = 7.05u
 .param t_up_m3   = 7.45u
 .param t_stop    = 8.05u
-.param p_burst   = -14
+.param p_burst   = -15
 .param f_rf      = 5.2g
 
 * ---------------------------------------------------------------------------

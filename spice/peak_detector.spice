@@ -10,6 +10,13 @@
 * c1. det and rep therefore start, settle and drift together, and det - rep
 * carries only the signal. Keep det and rep loaded alike.
 
+* Node a must stay within the sg13_lv rating when a strong burst arrives in
+* mode 4, before the loop can act. XML clips the top of node a above the T3
+* level and returns its current to the clamp bias, so XMD takes the same
+* charge back on the troughs and bias keeps its average. XML is sg13_hv
+* because its well sits at VDD while node a dips below ground on the first
+* troughs of an abrupt burst, and an sg13_lv limiter saw 1.42 V there.
+
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
@@ -55,10 +62,10 @@ XCB     bias   vss    cap_cmim w=10u l=10u                                  ; ho
 * ---------------------------------------------------------------------------
 * Detector
 * ---------------------------------------------------------------------------
-* 216 fF against about 35 fF on node a loads c1 with 30 fF. Clamp and
-* follower are four 2u/1u fingers each, 8 um2 of gate apiece, which is all
-* that node a can carry at that load.
-XCC     c1     a      cap_cmim w=12u l=12u                                  ; 216 fF coupling, 30 fF load on c1
+* 216 fF against about 40 fF on node a, limiter included, loads c1 with
+* 31 fF at typical. Clamp and follower are four 2u/1u fingers each, 8 um2
+* of gate apiece, which is all that node a can carry at that load.
+XCC     c1     a      cap_cmim w=12u l=12u                                  ; 216 fF coupling, 31 fF load on c1
 XMD     bias   bias   a      vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; clamp, four 2u/1u fingers, 8 um2 in all
 XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA clamp sink, sink unit
 XMF     x      a      det    vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; follower, four fingers, node a load
@@ -71,6 +78,7 @@ XPC     det    x      vdd    vdd    sg13_lv_pmos w=6u   l=2u    ng=3        ; ch
 * the follower idles at 1.3 uA, so attack and release stay near 13 ns
 XND     det    nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; discharge, four 1 uA fingers
 XCH     det    vss    cap_cmim w=10u l=10u                                  ; hold cap, sets release with XND
+XML     a      vss    bias   vdd    sg13_hv_pmos w=16u  l=0.45u ng=4       ; limiter, four 4u fingers hold a near 1.3 V at -14 dBm, slow_cold
 XCWA    a      vss    cparasitic c=2f                                       ; wire load
 XCWD    det    vss    cparasitic c=5f                                       ; wire load
 
@@ -87,6 +95,7 @@ XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as
 XPCR    rep    xr     vdd    vdd    sg13_lv_pmos w=6u   l=2u    ng=3        ; as XPC
 XNDR    rep    nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; as XND
 XCHR    rep    vss    cap_cmim w=10u l=10u                                  ; as XCH
+XMLR    ar     vss    bias   vdd    sg13_hv_pmos w=16u  l=0.45u ng=4       ; as XML, never conducts
 XCWAR   ar     vss    cparasitic c=2f                                       ; wire load, as XCWA
 XCWR    rep    vss    cparasitic c=5f                                       ; wire load, as XCWD
 .ends peak_detector
