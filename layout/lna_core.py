@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "lna_core.spice"
 PCELL_SCRIPT = ROOT / "layout" / "pcell.py"
 GRID = 0.005
+# Stage-2 unit slot: the bottom plate of a 0.5 pF cmim, which the unit's
+# transistor, emitter resistor and feed need. A smaller coupling cap sits
+# centred at the top of the slot, where the base meets its bottom plate.
+UNIT_SLOT = 19.46
 
 # ---------------------------------------------------------------------------
 # Layers
@@ -464,21 +468,25 @@ def build(out):
         if name in ref_of.values():
             refs.append(name)
 
-    unit_pitch = couple.size + 4.6
+    slot_width = max(couple.size, UNIT_SLOT)
+    unit_pitch = slot_width + 4.6
     x2 = vcc_x + 10.0
     cap_bottom = 3.0
-    cap_top = cap_bottom + couple.size
+    cap_top = cap_bottom + slot_width
+    couple_bottom = cap_top - couple.size
     y_b = cap_top + 11.5
     vss_bus = (y_b - 8.6, y_b - 4.0)
     ref_y = {name: -3.4 - 1.5 * index for index, name in enumerate(refs)}
     xs2 = []
     for slot, n in enumerate(order):
         u0 = x2 + slot * unit_pitch
-        draw.put(couple, Place(u0 - couple.bottom[0], cap_bottom - couple.bottom[1]))
-        plate = (u0 + couple.top[0] - couple.bottom[0], cap_bottom + couple.top[1] - couple.bottom[1])
-        draw.rect("TM1", u0 + couple.size / 2 - 3.0, -1.5, u0 + couple.size / 2 + 3.0, plate[1] + 2.0)
+        c0 = u0 + (slot_width - couple.size) / 2
+        middle = u0 + slot_width / 2
+        draw.put(couple, Place(c0 - couple.bottom[0], couple_bottom - couple.bottom[1]))
+        plate = (c0 + couple.top[0] - couple.bottom[0], couple_bottom + couple.top[1] - couple.bottom[1])
+        draw.rect("TM1", middle - 3.0, -1.5, middle + 3.0, plate[1] + 2.0)
 
-        x = u0 + couple.size / 2 - npn2.centre
+        x = middle - npn2.centre
         xs2.append(x)
         bx0, _, bx1, by1 = npn2.base
         draw.rect("M1", x + bx0, cap_top + 1.8, x + bx1, y_b + by1)
@@ -502,7 +510,7 @@ def build(out):
         draw.put(tap, Place(rx + lx0, vss_bus[0] + 0.2))
 
         # feed resistor in the gap to the next unit
-        fx = u0 + couple.size + 2.3 - feed.extent[0] - 0.5
+        fx = u0 + slot_width + 2.3 - feed.extent[0] - 0.5
         hx0, hy0, hx1, hy1 = feed.high
         fy = cap_top + 0.9 - (hy0 + hy1) / 2
         draw.put(feed, Place(fx, fy))
@@ -533,16 +541,16 @@ def build(out):
         shunt_top = min(ref_y.values()) - 0.4 - 4.5
         shunt_bottom = shunt_top - shunt.size
         for slot, n in enumerate(order):
-            u0 = x2 + slot * unit_pitch
+            u0 = x2 + slot * unit_pitch + (slot_width - couple.size) / 2
             draw.put(shunt, Place(u0 - shunt.bottom[0], shunt_bottom - shunt.bottom[1]))
             plate_y = shunt_bottom + shunt.top[3] - shunt.bottom[1]
             if inst[shunts[n]][0][0] == "vss":
                 # base on the bottom plate: one Metal5 strap, top plates to the vss strip
-                draw.rect("M5", u0 + 0.3, shunt_top - 0.3, u0 + 2.3, cap_bottom + 0.3)
+                draw.rect("M5", u0 + 0.3, shunt_top - 0.3, u0 + 2.3, couple_bottom + 0.3)
                 draw.rect("TM1", u0 + shunt.size / 2 - 1.0, shunt_bottom - 4.0, u0 + shunt.size / 2 + 1.0, plate_y - 1.0)
             else:
                 # base on the top plate: Metal5 strap down to a drop onto the top plate
-                draw.rect("M5", u0 + 0.3, shunt_top + 1.0, u0 + 2.3, cap_bottom + 0.3)
+                draw.rect("M5", u0 + 0.3, shunt_top + 1.0, u0 + 2.3, couple_bottom + 0.3)
                 draw.stack("M5", "TM1", u0 + 0.3, shunt_top + 1.0, u0 + 2.3, shunt_top + 3.0)
                 draw.rect("TM1", u0 + 0.3, plate_y - 2.0, u0 + 2.3, shunt_top + 3.0)
                 draw.rect("M5", u0 + shunt.size / 2 - 1.0, shunt_bottom - 4.0, u0 + shunt.size / 2 + 1.0, shunt_bottom + 0.3)
@@ -570,7 +578,7 @@ def build(out):
     qc2 = group(r"xqc2_\d+")
     npnc2 = npn_of(qc2[0])
     y_a = q2c_bus[1] + 1.0 + BUS_OUT
-    centres = spread(len(qc2), len(order), x2 + couple.size / 2, unit_pitch)
+    centres = spread(len(qc2), len(order), x2 + slot_width / 2, unit_pitch)
     xc2 = [centre - npnc2.centre for centre in centres]
     if min(b - a for a, b in zip(xc2, xc2[1:])) < npnc2.width + 1.5:
         raise SystemExit("lna_core: the stage-2 cascodes do not fit over their unit slots")

@@ -93,43 +93,56 @@ xcbs    cbs    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass, as xcb
 * row, fT 147-161 GHz). The 80 ohm emitter resistor sets most of the
 * transconductance, so the gain steps follow the unit count. Every base stays
 * AC-coupled to c1 and only its bias is switched.
+* Each base sits on a capacitive divider, its coupling cap against a shunt
+* cap and the unit's own base capacitance, which passes 4.6 dB less of the c1
+* swing to the unit. The units then compress later by about that much of
+* input while c1 keeps the swing that the detector reads. Lc1 is retuned
+* for the divider's load on c1 (sniffhold_analog).
 * unit 0, base unit
-xcc2_0  c1     base2_0 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_0  c1     base2_0 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_0 base2_0 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_0  refs   base2_0 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_0   q2c    base2_0 emit2_0 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_0  emit2_0 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 1, leg 1
-xcc2_1  c1     base2_1 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_1  c1     base2_1 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_1 base2_1 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_1  refl1  base2_1 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_1   q2c    base2_1 emit2_1 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_1  emit2_1 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 2, leg 2
-xcc2_2  c1     base2_2 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_2  c1     base2_2 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_2 base2_2 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_2  refl2  base2_2 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_2   q2c    base2_2 emit2_2 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_2  emit2_2 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 3, leg 2
-xcc2_3  c1     base2_3 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_3  c1     base2_3 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_3 base2_3 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_3  refl2  base2_3 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_3   q2c    base2_3 emit2_3 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_3  emit2_3 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 4, leg 4
-xcc2_4  c1     base2_4 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_4  c1     base2_4 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_4 base2_4 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_4  refl4  base2_4 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_4   q2c    base2_4 emit2_4 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_4  emit2_4 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 5, leg 4
-xcc2_5  c1     base2_5 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_5  c1     base2_5 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_5 base2_5 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_5  refl4  base2_5 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_5   q2c    base2_5 emit2_5 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_5  emit2_5 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 6, leg 4
-xcc2_6  c1     base2_6 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_6  c1     base2_6 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_6 base2_6 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_6  refl4  base2_6 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_6   q2c    base2_6 emit2_6 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_6  emit2_6 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm
 * unit 7, leg 4
-xcc2_7  c1     base2_7 cap_cmim w=18.26u l=18.26u   $ 0.5 pF
+xcc2_7  c1     base2_7 cap_cmim w=8.11u l=8.11u     $ 0.1 pF, divider top arm
+xcsh2_7 base2_7 vss   cap_cmim w=5.72u l=5.72u     $ 50 fF shunt arm, about 4.6 dB with the base
 xrf2_7  refl4  base2_7 vss rppd w=1u l=15.12u b=0   $ 4 kohm feed
 xq2_7   q2c    base2_7 emit2_7 vss npn13G2 Nx=4   $ 0.8 mA when on, 200 uA an emitter
 xre2_7  emit2_7 vss    vss    rppd w=4u  l=0.96u  b=0   $ 80 ohm

@@ -12,7 +12,7 @@
 * without a load resistor.
 xlb     rfin   b1     vss    coil l=2.01n  cp=20f   $ cancels the input's reactance at 5.2 GHz
 xle     e1     vss    vss    coil l=0.335n cp=10f   $ sets the real part of Zin to 50 ohm
-xlc1    c1     vcc    vss    coil l=1.35n  cp=20f   $ below resonance with the c1 load
+xlc1    c1     vcc    vss    coil l=1.12n  cp=20f   $ below resonance with the c1 load, divider caps included
 xlc2    c2     vcc    vss    coil l=2.1n   cp=20f   $ shunt arm of the output match
 xlout   out    rfout  vss    coil l=0.5n   cp=15f   $ series arm of the output match
 xcore   b1 e1 c1 c2 out vcc vss ref1 refs refl1 refl2 refl4 sbias  lna_core
