@@ -19,10 +19,16 @@ MODES = (4, 3, 2, 1)
 # and T3 from the thresholds bench without mismatch on a 10 dB/us ramp, on the
 # extracted core of commits 45335b3 (slow_cold) and 4d1338d (typical and
 # fast_hot). Mode 4 is entered with no signal.
+#
+# The stage-2 base dividers and the Lc1 retune changed the mode-4 gain from
+# RFIN to c1 at 5.2 GHz by +0.06, +0.70 and -0.48 dB at typical, slow_cold and
+# fast_hot (AC runs of the extracted core before and after). The comparators
+# read c1, so each level is moved by the negative of that change until the
+# thresholds bench is run again on the slow ramp.
 ENTRY_DBM = {
-    "typical":   {3: -29.1, 2: -25.5, 1: -21.4},
-    "slow_cold": {3: -31.2, 2: -27.6, 1: -23.3},
-    "fast_hot":  {3: -27.4, 2: -23.9, 1: -20.0},
+    "typical":   {3: -29.2, 2: -25.6, 1: -21.5},
+    "slow_cold": {3: -31.9, 2: -28.3, 1: -24.0},
+    "fast_hot":  {3: -26.9, 2: -23.4, 1: -19.5},
 }
 
 
@@ -132,7 +138,7 @@ def report(records, command, commit, total_seconds):
         "given in the following table. The entry level is the input level at which the",
         "gain loop enters the mode, T1, T2 and T3 of the thresholds bench without",
         "mismatch on a 10 dB/us ramp (extracted core, design notes sections 5.2 and",
-        "2.15).",
+        "2.15), moved by the change of the gain from RFIN to c1 since those runs.",
         "",
     ]
     rows = []

@@ -226,13 +226,13 @@ def test_goal_takes_the_least_margin_in_either_order():
     for records in ([low, high], [high, low]):
         verdict, least = record.goal(records, 1)
         assert verdict == "met" and float(least) == pytest.approx(-18.0 - record.ENTRY_DBM["fast_hot"][1])
-    high["runs"][0]["p1db_dbm"] = -20.5
+    high["runs"][0]["p1db_dbm"] = record.ENTRY_DBM["fast_hot"][1] - 0.5
     assert record.goal([low, high], 1)[0] == "missed"
     del low["runs"][0]["p1db_dbm"]
     low["runs"][0]["p1db_above_dbm"] = 0.0
     assert record.goal([low, high], 1) == ("missed", "-0.5")
     high["runs"][0]["p1db_dbm"] = 10.0
-    assert record.goal([low, high], 1) == ("met", "at least 21.4")
+    assert record.goal([low, high], 1) == ("met", f"at least {-record.ENTRY_DBM['typical'][1]:.1f}")
     del low["runs"][2]["p1db_dbm"]
     assert record.goal([low, high], 3)[0].startswith("not shown")
     assert record.goal([low, high], 4)[0].startswith("met")
