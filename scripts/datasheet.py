@@ -441,10 +441,11 @@ the -8 dBm end of the specified range are given in the following table
 carries an abrupt burst at full gain. The largest abrupt 5.2 GHz burst that
 the macro runs through for 150 ns with the loop acting comes from the burst
 record (doc/burst.rst, runs on commit {burst_commit}), which also lists the
-device voltages at every level. In mode 4 a -14 dBm burst already takes the
-detector's sg13_lv devices to 1.42 V at typical and 1.73 V at slow_cold, so the
-input range within the device ratings before the loop acts lies below
--14 dBm.
+device voltages at every level. In mode 4 the detector's limiter holds the
+sg13_lv devices on its coupled node within 1.32 V for a -14 dBm burst at
+every corner, while the stage-1 cascode's Vce reaches 1.63 V at slow_cold,
+so the input range within the device ratings before the loop acts lies
+below -14 dBm.
 
 {strong}
 
@@ -487,8 +488,8 @@ following items were open:
 - the largest sg13_lv terminal voltage in mode 1 at -8 dBm at fast_hot,
   {lv_fast_hot} V against 1.32 V, where VDD equals the limit and RF ripple on
   control lines held at a rail exceeds it (out of reach after three attempts)
-- the detector's sg13_lv ratings in mode 4 before the loop acts, from a
-  -14 dBm burst on
+- the stage-1 cascode's npn13G2 Vce in mode 4 before the loop acts, over
+  1.6 V from a -14 dBm burst at slow_cold
 - mode 2's input P1dB, which lies below the level at which the loop enters
   mode 2 (section 4)
 - the run time of the whole sign-off on the slowest host of its kind
