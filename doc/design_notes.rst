@@ -1044,8 +1044,16 @@ burst in the burst deck). trtol of 3 and 1 carried it too, at 368 and 469 s
 for the whole wakeup run, so the wakeup deck now sets xtrtol to 3, and the
 burst stays at -14 dBm. At that level in mode 4 the detector's XNOFF3 sees
 1.42 V at typical and 1.73 V at slow_cold (doc/burst.rst), so the burst lies
-beyond the rated input range before the loop acts. This is open in
-signoff/pending.
+beyond the rated input range before the loop acts.
+
+With the node-a limiter of note 7.15 the detector stays within its rating at
+-14 dBm, but in the same burst the stage-1 cascode x37 reached 1.635 V of Vce
+at slow_cold, over the npn13G2 rating of 1.6 V (wakeup decks of commit
+1aa1dd4 with every device node saved, stopped at 1.72 us, schematic blocks
+with the extracted core before the stage-2 dividers). The burst is therefore
+-15 dBm, 1 dB lower, where x37 reached 1.557 V and mode 1 was still stored at
+every corner. One clock cycle of burst, its 2 ns edge, xtrtol 3 and the
+deck's reltol are kept. -16 dBm did not reach mode 1 at fast_hot (note 3.8).
 
 7.8 Stimuli that had been moved
 -------------------------------
@@ -1126,19 +1134,24 @@ moves the total across the budget, and the margin is not shown.
 7.12 Linearity of the extracted core
 ------------------------------------
 
-The linearity record now runs the extracted core (doc/linearity.rst, make
-linearity on commit 48fac7c, all 24 runs complete). Its small-signal gain is
-2.2 to 2.9 dB above the schematic record's, as the sparam bench's is. In
-modes 4 to 2 every input P1dB lies 4.1 to 10.1 dB lower, and in mode 1 7.3
-and 10.9 dB lower at slow_cold and typical. In modes 4 to 2 the P1dB is -26.7
-to -27.5 dBm at typical, -28.2 to -29.0 dBm at slow_cold and -25.0 to
--25.9 dBm at fast_hot, so stage 2 still compresses first (review finding S6).
-Mode 2's P1dB lies 1.4 to 2.0 dB below the level at which the loop enters
-mode 2, so the architecture's goal is missed there, while mode 3 keeps 2.0 dB
-and mode 1 4.2 dB. The entry levels of the record are the static trips of
-an earlier thresholds run. The remedy of S6, a capacitive divider at each
-stage-2 base, changes the drawn core and is not made. The goal is open in
-signoff/pending.
+Before the stage-2 dividers of note 7.16, modes 4 to 2 compressed at nearly
+one input level, -26.7 to -27.5 dBm at typical, -28.2 to -29.0 dBm at
+slow_cold and -25.0 to -25.9 dBm at fast_hot (make linearity on commit
+48fac7c, extracted core), because every stage-2 unit compresses at the same
+base swing whatever the number of units on (review finding S6). Mode 2's
+P1dB then lay 1.4 to 2.0 dB below the level at which the loop enters mode 2.
+
+With the dividers the P1dB of modes 4 to 2 is -23.6 to -23.9 dBm at typical,
+-25.8 to -26.1 dBm at slow_cold and -21.1 to -21.5 dBm at fast_hot, and
+every mode meets the architecture's goal, mode 2 by 1.7, 2.2 and 1.9 dB
+(doc/linearity.rst, make linearity on commit 74b0f3a, all 24 runs complete,
+extracted core, before the detector limiter of note 7.15). Stage 2 still
+compresses first: in the typical mode-2 run c1 stays within 0.3 dB of its
+small-signal gain up to -14 dBm. The record's entry levels are the static
+trips of an earlier thresholds run, moved by the change of the gain from
+RFIN to c1. The strong bench's T3 at fast_hot moved by -0.16 dB where that
+shift gives +0.48 dB, so the entry levels may be off by about 0.6 dB, less
+than the least margin.
 
 7.13 Envelope model
 -------------------
@@ -1200,4 +1213,65 @@ whose operating point then converges. The strong and model benches had
 taken that message for a stop, so they now stop on the messages of an
 analysis that gives up (an error line, "timestep too small" or "simulation(s)
 aborted"), and a fixed-length run whose table ends early fails its bench.
+
+7.15 Limiter on the detector's coupled node
+-------------------------------------------
+
+Node a is AC-coupled from c1 and clamped at its bottom, so its top rises by
+twice the swing at c1. An abrupt -14 dBm burst in mode 4, before the loop
+acts, took XNOFF3, XNA, XMD and XMF to 1.42 V at typical and 1.73 V at
+slow_cold (make burst on commit 4b0fd06).
+
+Clamp and follower as sg13_hv devices are not a remedy. At 1 uA an 8u/1u
+device needs 0.61, 0.70 and 0.50 V of Vgs as sg13_hv against 0.22, 0.31 and
+0.12 V as sg13_lv at typical, slow_cold and fast_hot, so the clamp bias
+would sit near 1.53 V at slow_cold, above VDD.
+
+XML, an sg13_hv PMOS of 16u/0.45u with its gate at ground and its well at
+VDD, clips the top of node a above the T3 level and returns its current to
+the clamp bias, so XMD takes the same charge back on the troughs and the
+bias keeps its average. The replica carries the same device (XMLR), which
+never conducts. An sg13_lv limiter saw 1.42 V itself, because node a dips
+below ground on the first troughs of an abrupt burst while the well sits at
+VDD. Returned to ground, a 4u limiter pulled the clamp bias to -0.19 V; 4u,
+8u and 16u returned to the bias held node a at 1.373, 1.315 and 1.258 V in
+the slow_cold block deck at 0.9 V of c1 amplitude
+(benches/blocks/detector_strong.sp); a 32u sg13_hv limiter with its gate on
+nbias left 1.362 V.
+
+At -14 dBm node a reaches 1.134 and 1.315 V in the burst bench at typical
+and slow_cold. T1 to T3 move up by 0.06 to 0.09 dB, the detector's load on
+c1 rises from 27.7 to 31.4 fF at typical, and attack and release stay within
+0.5 ns (detector transfer block deck, thresholds bench with 2 samples at
+slow_cold, commit 1aa1dd4 before the stage-2 dividers).
+
+7.16 Stage-2 dividers and Lc1
+-----------------------------
+
+Each stage-2 base sits on a capacitive divider, a 0.1 pF coupling cap
+against a 50 fF shunt cap and the unit's own base capacitance, which passes
+about 4.6 dB less of the c1 swing to the unit while c1 keeps the swing that
+the detector reads (review finding S6). The dividers load c1 with about
+45 fF a unit in place of about 30 fF. With Lc1 left at 1.35 nH the c1 peak
+fell to 4.5 to 5.7 GHz and the gain from RFIN to c1 rose by 1.3 to 5.3 dB
+(AC runs of the extracted core at typical).
+
+A tank centred in the band would raise that gain by about 6.7 dB, which
+would move every threshold as much lower in input terms and raise the mode-1
+swing at c1 at -8 dBm. Lc1 of 1.12 nH instead keeps the c1 peak at 6.28 GHz
+and the gain from RFIN to c1 at 5.2 GHz within +0.06, +0.70 and -0.48 dB of
+its earlier value at typical, slow_cold and fast_hot. A tank nearer the band
+(0.82 nH with 0.2 pF coupling caps, peak at 5.83 GHz) made the linearity
+bench's transient gain lie 0.55 dB above its AC gain, beyond the bench's
+0.5 dB agreement limit, and 0.2 pF with a 0.12 pF shunt and 1.35 nH tilted
+the c1 gain by 2.2 dB across the band.
+
+The divider costs about 4.5 dB of S21 in every mode. Mode-4 S21 is 18.56,
+20.91 and 16.64 dB and NF at maximum gain 1.98, 1.56 and 2.33 dB at typical,
+slow_cold and fast_hot (sparam and noise benches on commit 5715051, extracted
+core), so gain_max keeps 0.64 dB at fast_hot against 5.8 dB before, while
+mode 2's P1dB gains 1.7 dB over its entry level. A smaller divider would
+trade the one margin for the other dB for dB. The layout gives every unit the
+slot of the earlier 0.5 pF cap, because the transistor, emitter resistor and
+feed need that width, so the core keeps its 491.4 by 128.0 um outline.
 
