@@ -168,7 +168,7 @@ table, with the state of the circuit that is committed here.
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
      - P1dB and IP3 in each mode in the datasheet, from a recorded make target.
      - the datasheet step
-     - Recorded on the extracted core (doc/linearity.rst, make linearity on commit 48fac7c). Stage 2 still compresses first, with an input P1dB of -25.0 to -29.0 dBm in modes 4 to 2. Mode 2's P1dB lies 1.4 to 2.0 dB below the level at which the loop enters it, so the goal is missed there and open in signoff/pending (design notes 7.12). The divider at the stage-2 bases is not made.
+     - Met. Each stage-2 base sits on a capacitive divider that passes 4.6 dB less of the c1 swing, with Lc1 retuned (design notes 7.16). On the extracted core the P1dB of modes 4 to 2 is -21.1 to -26.1 dBm, and mode 2's lies 1.7 to 2.2 dB above the level at which the loop enters it (doc/linearity.rst, make linearity on commit 74b0f3a, design notes 7.12). The divider costs about 4.5 dB of S21, so gain_max keeps 0.64 dB at fast_hot.
    * - S7
      - major
      - A lossless output match shows c2 about 490 ohm, and the hand estimate gave stage 2 only 0.33 V of Vce at slow_cold.
