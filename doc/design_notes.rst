@@ -1167,13 +1167,15 @@ at 12 ps, because with ngspice's own step control its curve near T1 lay 2 to
 5 mV off a run at reltol 1e-4, and the capped run came within about 1 mV of
 it.
 
-On the bench's 10 dB/us transistor ramp the model steps 0.50 dB late at every
-corner (signoff sim of the model bench on commit da7dc23), which is two clock
-cycles (780.5 ns against 830.1 ns at typical). In the typical ramp the
-transistors' det - rep lay 3 to 9 mV above the block curve at the same swing
-at c1, while a 150 ns run in a fixed mode held the swing at c1 steady, so the
-difference lies in the detector's reading on the slow ramp. The cause was
-not looked for further, and the row holds with half its margin.
+On the bench's 10 dB/us transistor ramp the model first stepped 0.50 dB late
+at every corner (signoff sim of the model bench on commit da7dc23), two clock
+cycles, and after the stage-2 dividers of note 7.16 1.0 to 1.25 dB late. The
+cause lay in the transistor ramp, not in the model (note 7.17). With the
+ramp's step capped at 5 ps, as in the block runs, the model steps within
+0.004, 0.255 and 0.004 dB of the transistors at typical, slow_cold and
+fast_hot (signoff sim of the model bench, ramp from 3 dB under T1). The ramp
+now starts 2 dB under the model's static T1, which shortens its RF part by
+100 ns.
 
 A slip that moves the block runs moves the transistor ramp with them, so
 model_first_step can't catch it (review finding D5). The model's own swing at
@@ -1274,4 +1276,30 @@ mode 2's P1dB gains 1.7 dB over its entry level. A smaller divider would
 trade the one margin for the other dB for dB. The layout gives every unit the
 slot of the earlier 0.5 pF cap, because the transistor, emitter resistor and
 feed need that width, so the core keeps its 491.4 by 128.0 um outline.
+
+7.17 Time step of the RF transients
+-----------------------------------
+
+The benches' RF transients use gear integration with ngspice's own step
+choice, about 12 ps or 16 points a period at 5.2 GHz. With the stage-2
+dividers and Lc1 of note 7.16, that step raises the swing at c1. In a fixed
+mode-4 run at -29.6 dBm at typical the swing at c1 was 118.3, 120.4 and
+125.0 mV with the step capped at 3, 5 and 8 ps, and 132.5 mV with gear's own
+choice, while the AC gain from RFIN to c1 (15.04 dB) gives 118.3 mV (copies
+of the model bench's large-signal deck, schematic blocks with the extracted
+core). The swing converges on the AC gain as the step falls, so the
+uncapped runs read the swing at c1 about 1 dB high, and the two-cycle lag
+of note 7.13 before the dividers is likely the same effect, smaller.
+
+The model's block runs already capped their step at 5 ps, and the model
+bench's transistor ramp now does the same. Capping the step of every RF
+bench would take the sign-off far over its time budget (the model ramp alone
+grew from about 260 to 840 s a corner). The other RF benches therefore keep
+gear's own step. Their rows compare two runs of one bench (the threshold
+deviations, T3 against the mode-1 exit), count checkpoints (function), or
+set a transient gain against an AC gain with the transient reading high
+(strong_gain), so none is made to pass by it. Their absolute levels, such
+as the ramp levels of the thresholds, flash and agc benches, lie about 1 dB
+lower in input terms than the same circuit gives with a fine step, and the
+datasheet gives them as those benches print them.
 

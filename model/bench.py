@@ -31,7 +31,7 @@ RESET_RELEASE = 110.1e-9
 RF_ON = 340e-9
 RAMP_START = 420e-9
 RAMP_RATE = 10.0                # dB/us
-BELOW_T1 = 3.0                  # dB, start of the ramp under the model's static T1
+BELOW_T1 = 2.0                  # dB, start of the ramp under the model's static T1
 BEYOND_T1 = 4.0                 # dB, end of the run over it if no step comes first
 MODEL_STEP = 0.1e-9
 
@@ -74,8 +74,10 @@ bwatch watch  0  v = u(time - {rf_on}) * u({{vdd}} / 2 - v(mode0))
 set num_threads=1
 * ngspice cuts trtol to 1 with an XSPICE device, which doubles the RF time points
 set xtrtol=7
+* The step is capped at 5 ps, as in the block runs, because gear's own step
+* choice (about 12 ps) raised the swing at c1 by about 1 dB over the AC gain.
 stop when v(watch) > 0.5
-tran 10p {t_end} 0 1n
+tran 5p {t_end} 0 5p
 rusage all
 set wr_singlescale
 set wr_vecnames
