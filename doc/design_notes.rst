@@ -1079,6 +1079,15 @@ stepping, which ends in an ordinary Newton solve at the deck's own
 tolerances. On the redrawn core all 20 crossing runs give figures
 (doc/crossings.rst, make crossings on commit 8b873a5).
 
+With the stage-2 dividers, the detector limiter and KLU (note 7.14), 19 of
+the 20 crossing runs give figures (doc/crossings.rst, make crossings on
+commit 16b6aba). The flash run at fast_wcs failed its operating point in
+gmin and source stepping under KLU. A copy of that run's deck with
+`.option sparse` after the sign-off options found it with Sparse 1.3 and
+gave the trip order with 0 errors (trips at 105.7, 152.6 and 206.5 ns). The
+crossing configuration can't set the solver itself, since its init lines
+run before the deck's options.
+
 7.10 Mode 1 above -8 dBm
 ------------------------
 

@@ -2,7 +2,7 @@
 
 Sniffhold is a hard-macro step-gain LNA for the 5.2 GHz receiver of a WLAN radio on IHP SG13G2. It sets and holds its own gain. A two-stage npn13G2 cascode amplifier carries the signal from RFIN to RFOUT. A peak detector on the interstage node and a hysteretic three-comparator flash pick one of four gain modes, and a gain controller on sg13g2_stdcell lowers the gain at once and raises it one step only after a whole hold interval (64 cycles of the 40 MHz clock) of demand for more gain. PD powers the analog blocks down while the logic keeps the mode, so the macro wakes at the mode it stored.
 
-The first stage is an inductively degenerated cascode with a capacitor Cex between base and emitter, which gives power-constrained simultaneous noise and input match with the input array at its current density of least NFmin (Design of Variable Gain Low Noise Amplifier with Memory Effects Feedback for 5.2 GHz Band, section II-2). The second stage is eight identical degenerated units, of which the binary-weighted current decoder turns on 1, 2, 3 or 5, so the gain steps follow the unit count.
+The first stage is an inductively degenerated cascode with a capacitor Cex between base and emitter, which gives power-constrained simultaneous noise and input match with the input array at its current density of least NFmin (Design of Variable Gain Low Noise Amplifier with Memory Effects Feedback for 5.2 GHz Band, section II-2). The second stage is eight identical degenerated units, of which the binary-weighted current decoder turns on 1, 2, 3 or 5, so the gain steps follow the unit count. Each unit takes c1 through a capacitive divider, so stage 2 compresses above the level at which the loop enters each mode.
 
 ```
           Lb                 lna_core                        Lout
@@ -18,37 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the CI run of commit e154ccc (`bash .ci/run` in a fresh clone beside the shared documents, empty HOME, alone on the machine), unless a row says otherwise; the CI rehearsal of commit eb58cd9 gave the same figures for every row that both runs have. Between commit e154ccc and the submitted one only the README, the datasheet and its plots, the design notes and the pending list changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner.
-
-| Figure | Limit | typical | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -2.2, 15.2, 18.8, 23.1 | -0.1, 17.0, 20.4, 24.7 | -4.0, 13.9, 17.4, 21.8 | sparam, extracted core |
-| Gain span, least step (dB) | at least 9, 2 | 25.3, 3.51 | 24.8, 3.46 | 25.8, 3.55 | sparam, extracted core |
-| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 125 | 89 | 164 | sparam, extracted core |
-| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.3 | -17.6 | -16.2 | sparam, extracted core |
-| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -21.6 | -16.4 | -23.0 | sparam, extracted core |
-| Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
-| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.89 | 1.53 | 2.17 | noise, extracted core |
-| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 22.1 | 23.8 | 20.7 | core (`signoff run signoff/lna_core.toml`), extracted core |
-| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.5 | 80.0 | 65.7 | wakeup, extracted core |
-| det - rep at the end of blanking, worst stored mode (mV) | | 0.92 | 0.76 | 0.79 | wakeup, extracted core |
-| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | 0 of 15 | agc, extracted core |
-| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -25.8, -22.4, -18.0 | -28.0, -23.5, -20.2 | -23.5, -20.2, -15.8 | agc, extracted core |
-| Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
-| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -27.2, -23.6, -19.6 | -29.3, -25.6, -21.5 | -25.4, -21.9, -18.0 | flash, extracted core |
-| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -3.7, -4.6, 15.2 | -2.4, -4.9, 17.0 | -4.8, -5.1, 13.8 | strong, extracted core |
-| T3 and mode-1 exit on 100 dB/us rising ramps (dBm of ramp level), margin (dB) | margin at least 1 (project row) | -18.6, -21.2, 2.64 | -20.5, -23.6, 3.14 | -16.9, -19.4, 2.49 | strong, extracted core |
-| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.207 | 1.106 | 1.3211, out of reach (design notes 7.6) | strong, extracted core |
-| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.146, 0 | 1.259, 0 | 1.173, 0 | strong, extracted core |
-| Largest abrupt burst in mode 4 that runs for 150 ns (dBm) | | 0 | -2 | -16 | `make burst` on commit 4b0fd06, doc/burst.rst, extracted core |
-| Input P1dB, modes 4, 3, 2, 1 (dBm) | above each mode's entry level (goal) | -26.7, -27.1, -27.5, -16.4 | -28.2, -28.6, -29.0, -19.1 | -25.0, -25.4, -25.9, above 0 | `make linearity` on commit 48fac7c, doc/linearity.rst, extracted core; mode 2 misses its goal |
-| Active power, mode 4 (mW) | at most 16 | 14.51 | | | power, extracted core |
-| Power-down current (uA) | below 10 (stretch) | | | 7.39 | pdcurrent, extracted core |
-| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.61, 0.66, 0.53 | | thresholds, extracted core |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
-| First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -29.20, -28.70, 0.50 | -31.19, -30.70, 0.49 | -27.59, -27.10, 0.50 | model, extracted core and envelope model |
-| Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 115.9 | 107.9 | 122.2 | model, extracted core |
-| Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
+The figures below come from the sign-off run of commit e0ac786 (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml` on this machine), unless a row says otherwise. Since that commit the model bench's transistor ramp takes a 5 ps step and starts 2 dB under T1 (design notes 7.17), so the model rows come from `signoff sim` runs of the model bench on commit 78e42e1 at each corner; the documents, the pending list and the attempt records changed too. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
 
 The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault, a ladder segment written ten times too short, fails the T1-swing row, so all three faults of the macro are caught. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
