@@ -238,7 +238,7 @@ extracted core.
      - A static model misses the transistors' step by about 4.4 dB, and the agc post printed no step level when a run stopped.
      - The agc post prints the step levels reached, before it fails a stopped run. The dynamic model comes with the model step.
      - agc at every corner, tests/test_agc.py
-     - Fixed. The agc post prints step3_dbm, step2_dbm and step1_dbm. The dynamic envelope model (model/) takes detector attack and release, comparator trips, hysteresis and delay, the synchronisers and the clock from block runs at each corner, and on the model bench's 10 dB/us ramp it steps 0.50, 0.49 and 0.50 dB after the transistors at typical, slow_cold and fast_hot (signoff sim runs on commit da7dc23, design notes 7.13). The model fault is a ladder segment written 4.336u for 43.36u. It leaves model_first_step at 0.50 dB and drops the model's swing at c1 at T1 from 115.9 to 65.6 mV, which the project row model_t1_swing (at least 90 mV at typical) fails (`signoff run --only faults` of a private configuration that holds the model bench, that row and the fault, on commit 1fcf694, which reports the fault caught).
+     - Fixed. The agc post prints step3_dbm, step2_dbm and step1_dbm. The dynamic envelope model (model/) takes detector attack and release, comparator trips, hysteresis and delay, the synchronisers and the clock from block runs at each corner, and on the model bench's 10 dB/us ramp it steps within 0.004, 0.255 and 0.004 dB of the transistors at typical, slow_cold and fast_hot, now that the transistor ramp takes the 5 ps step of the block runs (signoff sim runs on commit 78e42e1, design notes 7.13 and 7.17). With ngspice's own step the transistors had read the swing at c1 high and stepped 0.50 dB early, and 1.0 to 1.25 dB early after the stage-2 dividers. The model fault is a ladder segment written 4.336u for 43.36u. It leaves model_first_step at 0.50 dB and drops the model's swing at c1 at T1 from 115.9 to 65.6 mV, which the project row model_t1_swing (at least 90 mV at typical) fails (`signoff run --only faults` of a private configuration that holds the model bench, that row and the fault, on commit 1fcf694, which reports the fault caught).
    * - D6
      - minor
      - The wakeup burst, the thresholds ramp's end and the flash ramp had been moved away from the strong-input stop.
@@ -256,5 +256,5 @@ extracted core.
      - Two crossing runs failed their operating point: sparam at fast_hot_low in mode 3 and power at slow_hot.
      - Every crossing run starts ngspice with option noopiter from crossings/crossings.toml, so its operating point is found by gmin stepping without the first plain Newton solve that sent an HBT temperature to NaN.
      - make crossings (doc/crossings.rst)
-     - Fixed. All 20 crossing runs of the redrawn core give figures; power misses 16 mW only at fast_cold and fast_wcs, where VCC is 1.65 V and the row does not apply (doc/crossings.rst).
+     - Fixed for the case found. All 20 crossing runs of the first redrawn core gave figures (make crossings on commit 8b873a5). With the stage-2 dividers, the detector limiter and KLU, 19 of 20 do (make crossings on commit 16b6aba); flash at fast_wcs failed its operating point under KLU, and a copy of its deck with Sparse 1.3 gave 0 order errors (design notes 7.9). Power misses 16 mW only at fast_cold and fast_wcs, where VCC is 1.65 V and the row does not apply (doc/crossings.rst).
 
