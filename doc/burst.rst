@@ -12,60 +12,76 @@ first run that stops ends the search. The sg13_lv figure is the largest voltage 
 terminals of any sg13_lv device during the burst, and the npn13G2 figure is the largest
 collector-emitter voltage. The core is the drawn core, extracted, as signoff/sniffhold.toml names it.
 
-These results come from runs of the burst bench collected by `scripts/burst_record.py --collect typical=build/signoff/burst_typical slow_cold=build/signoff/burst_slow_cold fast_hot=build/signoff/burst_fast_hot_m14 fast_hot=build/signoff/burst_fast_hot_low --note 'The runs were made on commit 1aa1dd4 with reltol 1e-3 and the levels set by BURST_LEVELS_DBM, -14 and -12 dBm at typical and slow_cold, -14 and -12 dBm and then -16 and -15 dBm at fast_hot, so no level above -12 dBm was tried. The sg13_lv devices on the detector'"'"'s node a stay within 1.32 V at -14 dBm at typical and slow_cold and at -12 dBm at typical. The fast_hot lines name the bias mirror'"'"'s decoder, whose nodes undershoot ground when the mode steps. The -14 and -15 dBm bursts at fast_hot stop in an off stage-2 unit, as the -14 dBm burst did before the limiter (design notes 7.7); the first of those runs was made in build/signoff/burst_fast_hot and moved afterwards.'`. Each run names its own command and corner below.
+These results come from runs of the burst bench collected by `scripts/burst_record.py --collect typical=build/signoff/burst_typical slow_cold=build/signoff/burst_slow_cold fast_hot=build/signoff/burst_fast_hot --note 'The runs were made by `make burst` on commit 0444c9e with reltol 1e-3 and BURST_LEVELS_DBM set to -16, -15, -14, -13, -12, -11, -10, -8, -6, -4, -2 and 0 dBm. At fast_hot the -10 dBm burst stopped with '"'"'timestep too small'"'"' 94 ns into the burst in x44, an off stage-2 unit, just after the macro stepped to mode 2, while -15 and -14 dBm ran through. The stage-1 cascode (x45) exceeds the npn13G2 Vce rating of 1.6 V above -15 dBm at typical, at every level at slow_cold and above -14 dBm at fast_hot. Node a of the detector (XNOFF3) stays within 1.32 V up to -13 dBm at typical and -15 dBm at slow_cold. The fast_hot lines name the bias mirror'"'"'s decoder, whose nodes undershoot ground when the mode steps. At slow_cold the -4 and -2 dBm bursts end in mode 2.'`. Each run names its own command and corner below.
 
-The runs were made on commit 1aa1dd4 with reltol 1e-3 and the levels set by BURST_LEVELS_DBM, -14 and -12 dBm at typical and slow_cold, -14 and -12 dBm and then -16 and -15 dBm at fast_hot, so no level above -12 dBm was tried. The sg13_lv devices on the detector's node a stay within 1.32 V at -14 dBm at typical and slow_cold and at -12 dBm at typical. The fast_hot lines name the bias mirror's decoder, whose nodes undershoot ground when the mode steps. The -14 and -15 dBm bursts at fast_hot stop in an off stage-2 unit, as the -14 dBm burst did before the limiter (design notes 7.7); the first of those runs was made in build/signoff/burst_fast_hot and moved afterwards.
+The runs were made by `make burst` on commit 0444c9e with reltol 1e-3 and BURST_LEVELS_DBM set to -16, -15, -14, -13, -12, -11, -10, -8, -6, -4, -2 and 0 dBm. At fast_hot the -10 dBm burst stopped with 'timestep too small' 94 ns into the burst in x44, an off stage-2 unit, just after the macro stepped to mode 2, while -15 and -14 dBm ran through. The stage-1 cascode (x45) exceeds the npn13G2 Vce rating of 1.6 V above -15 dBm at typical, at every level at slow_cold and above -14 dBm at fast_hot. Node a of the detector (XNOFF3) stays within 1.32 V up to -13 dBm at typical and -15 dBm at slow_cold. The fast_hot lines name the bias mirror's decoder, whose nodes undershoot ground when the mode steps. At slow_cold the -4 and -2 dBm bursts end in mode 2.
 
 typical
 -------
 
-Command (in build/signoff/burst_typical): ``cd /work/h1 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
+Command (in build/signoff/burst_typical): ``cd /work/h3 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
 
 ::
 
-    at -14 dBm: ran through, mode 1 at the end, sg13_lv 1.238 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.518 V (xdut.xana.xcore.x37), 0 SOA warnings
-    at -12 dBm: ran through, mode 1 at the end, sg13_lv 1.297 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.693 V (xdut.xana.xcore.x37), 1000 SOA warnings
-    burst_dbm = -12
-    lv_max_v = 1.29719
-    vce_max_v = 1.69341
+    at -16 dBm: ran through, mode 1 at the end, sg13_lv 1.237 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.513 V (xdut.xana.xcore.x45), 0 SOA warnings
+    at -15 dBm: ran through, mode 1 at the end, sg13_lv 1.237 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.600 V (xdut.xana.xcore.x45), 0 SOA warnings
+    at -14 dBm: ran through, mode 1 at the end, sg13_lv 1.237 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.682 V (xdut.xana.xcore.x45), 44 SOA warnings
+    at -13 dBm: ran through, mode 1 at the end, sg13_lv 1.240 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.781 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -12 dBm: ran through, mode 1 at the end, sg13_lv 1.370 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.939 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -11 dBm: ran through, mode 1 at the end, sg13_lv 1.527 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.096 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -10 dBm: ran through, mode 1 at the end, sg13_lv 1.661 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.212 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -8 dBm: ran through, mode 1 at the end, sg13_lv 1.798 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.390 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -6 dBm: ran through, mode 1 at the end, sg13_lv 1.910 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.530 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -4 dBm: ran through, mode 1 at the end, sg13_lv 2.016 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.631 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -2 dBm: ran through, mode 1 at the end, sg13_lv 2.131 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.728 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at 0 dBm: ran through, mode 1 at the end, sg13_lv 2.215 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.962 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    burst_dbm = 0
+    lv_max_v = 2.21525
+    vce_max_v = 2.96196
     soa_warnings = 1000
     end_mode = 1
 
 slow_cold
 ---------
 
-Command (in build/signoff/burst_slow_cold): ``cd /work/h1 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
+Command (in build/signoff/burst_slow_cold): ``cd /work/h3 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
 
 ::
 
-    at -14 dBm: ran through, mode 1 at the end, sg13_lv 1.315 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.633 V (xdut.xana.xcore.x37), 1000 SOA warnings
-    at -12 dBm: ran through, mode 1 at the end, sg13_lv 1.467 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.837 V (xdut.xana.xcore.x37), 1000 SOA warnings
-    burst_dbm = -12
-    lv_max_v = 1.46719
-    vce_max_v = 1.8371
+    at -16 dBm: ran through, mode 1 at the end, sg13_lv 1.243 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.683 V (xdut.xana.xcore.x45), 204 SOA warnings
+    at -15 dBm: ran through, mode 1 at the end, sg13_lv 1.312 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.775 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -14 dBm: ran through, mode 1 at the end, sg13_lv 1.399 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 1.899 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -13 dBm: ran through, mode 1 at the end, sg13_lv 1.530 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.007 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -12 dBm: ran through, mode 1 at the end, sg13_lv 1.644 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.098 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -11 dBm: ran through, mode 1 at the end, sg13_lv 1.734 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.218 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -10 dBm: ran through, mode 1 at the end, sg13_lv 1.797 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.299 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -8 dBm: ran through, mode 1 at the end, sg13_lv 1.897 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.422 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -6 dBm: ran through, mode 1 at the end, sg13_lv 1.985 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.516 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -4 dBm: ran through, mode 2 at the end, sg13_lv 2.066 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.583 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -2 dBm: ran through, mode 2 at the end, sg13_lv 2.125 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.636 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at 0 dBm: ran through, mode 1 at the end, sg13_lv 2.152 V (xdut.xana.xdet.xnoff3), npn13G2 Vce 2.728 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    burst_dbm = 0
+    lv_max_v = 2.15184
+    vce_max_v = 2.7283
     soa_warnings = 1000
     end_mode = 1
 
 fast_hot
 --------
 
-Command (in build/signoff/burst_fast_hot_m14): ``cd /work/h1 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
+Command (in build/signoff/burst_fast_hot): ``cd /work/h3 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
 
 ::
 
-    burst: no burst level ran through; stopped: ngspice exited with 1 in burst_m14; see /work/h1/build/signoff/burst_fast_hot/spec/burst/fast_hot/burst_m14.log
-
-fast_hot
---------
-
-Command (in build/signoff/burst_fast_hot_low): ``cd /work/h1 && bash -e -o pipefail -c 'python3 -m sniffhold.burst'``
-
-::
-
-    at -16 dBm: ran through, mode 1 at the end, sg13_lv 1.346 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.285 V (xdut.xana.xcore.x37), 0 SOA warnings
-    at -15 dBm: stopped: ngspice exited with 1 in burst_m15; see /work/h1/build/signoff/burst_fast_hot_low/spec/burst/fast_hot/burst_m15.log
-    burst_dbm = -16
-    lv_max_v = 1.3464
-    vce_max_v = 1.28537
-    soa_warnings = 0
+    at -16 dBm: ran through, mode 1 at the end, sg13_lv 1.350 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.335 V (xdut.xana.xcore.x45), 0 SOA warnings
+    at -15 dBm: ran through, mode 1 at the end, sg13_lv 1.351 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.418 V (xdut.xana.xcore.x45), 0 SOA warnings
+    at -14 dBm: ran through, mode 1 at the end, sg13_lv 1.349 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.519 V (xdut.xana.xcore.x45), 0 SOA warnings
+    at -13 dBm: ran through, mode 1 at the end, sg13_lv 1.352 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.623 V (xdut.xana.xcore.x45), 16 SOA warnings
+    at -12 dBm: ran through, mode 1 at the end, sg13_lv 1.352 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.747 V (xdut.xana.xcore.x45), 124 SOA warnings
+    at -11 dBm: ran through, mode 1 at the end, sg13_lv 1.352 V (xdut.xana.xbias.xpn3), npn13G2 Vce 1.921 V (xdut.xana.xcore.x45), 1000 SOA warnings
+    at -10 dBm: stopped: ngspice exited with 1 in burst_m10; see /work/h3/build/signoff/burst_fast_hot/spec/burst/fast_hot/burst_m10.log
+    burst_dbm = -11
+    lv_max_v = 1.35166
+    vce_max_v = 1.9214
+    soa_warnings = 1000
     end_mode = 1
