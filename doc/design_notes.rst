@@ -1055,6 +1055,17 @@ with the extracted core before the stage-2 dividers). The burst is therefore
 every corner. One clock cycle of burst, its 2 ns edge, xtrtol 3 and the
 deck's reltol are kept. -16 dBm did not reach mode 1 at fast_hot (note 3.8).
 
+With the stage-2 dividers and the retuned Lc1 of note 7.16 the same burst
+took x45, the stage-1 cascode's new name in the extracted netlist, to 1.477,
+1.725 and 1.317 V of Vce at typical, slow_cold and fast_hot, while the
+detector's largest sg13_lv figure was 1.203, 1.287 and 1.323 V (copies of
+the wakeup deck of commit 0444c9e stopped at 1.72 us). The peak comes 3 ns
+after the burst's edge, and in the burst bench -16 dBm still gives 1.683 V at
+slow_cold, so the wakeup burst lies beyond the npn13G2 rating at slow_cold.
+This is open in signoff/pending. Those runs also showed node th of each
+comparator falling to -1.30 V after PD release, 2.1 to 2.8 V across the
+hysteresis switches, which is open there too.
+
 7.8 Stimuli that had been moved
 -------------------------------
 
