@@ -244,7 +244,7 @@ extracted core.
      - The wakeup burst, the thresholds ramp's end and the flash ramp had been moved away from the strong-input stop.
      - `make burst` records the largest abrupt burst in mode 4 that each corner runs through for 150 ns with the loop acting (doc/burst.rst).
      - doc/burst.rst
-     - Recorded. The largest abrupt burst that runs through is 0, -2 and -16 dBm at typical, slow_cold and fast_hot at reltol 1e-3, with every level's device voltages. The wakeup burst, the flash ramp and the thresholds ramp are kept where they were (design notes 7.8).
+     - Recorded. With the stage-2 dividers and the detector limiter the largest abrupt burst that runs through is 0, 0 and -11 dBm at typical, slow_cold and fast_hot at reltol 1e-3, with every level's device voltages (make burst on commit 0444c9e). Every device stays within its rating up to -15 dBm at typical only; at slow_cold the stage-1 cascode exceeds 1.6 V at -16 dBm, and at fast_hot the decoder exceeds 1.32 V at each mode step (signoff/pending). The wakeup burst is -15 dBm (design notes 7.7), and the flash and thresholds ramps are kept where they were (design notes 7.8).
    * - D7
      - minor
      - Capacitance-only extraction can't see the drop along the stage-2 collector and ground buses, estimated at 6 to 9 mV plus 3 to 5 mV against 14 mV of headroom margin.
