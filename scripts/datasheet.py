@@ -300,7 +300,8 @@ noise and input match together at the input array's current density of least
 NFmin (Design of Variable Gain Low Noise Amplifier with Memory Effects
 Feedback for 5.2 GHz Band, section II-2). The second stage is eight equal
 degenerated units, of which 1, 2, 3 or 5 are on, so the gain steps follow the
-unit count. In mode 1 a steering cascode beside the stage-1 cascode takes
+unit count. Each unit takes c1 through a capacitive divider, so stage 2
+compresses above the level at which the loop enters each mode. In mode 1 a steering cascode beside the stage-1 cascode takes
 three quarters of the stage-1 signal current, so the interstage node c1
 carries 12 dB less.
 
@@ -382,7 +383,11 @@ and NF, S11 and S22 are the worst from 5.1 to 5.3 GHz (sparam and noise
 benches). ICC and IDD are the supply currents with no signal, IDD including
 the 50 uA of IBIAS. P1dB and IIP3 are referred to the input and come from the
 linearity record (doc/linearity.rst, {lin_source}), in which a
-P1dB that the run did not reach up to 0 dBm is given as above 0 dBm.
+P1dB that the run did not reach up to 0 dBm is given as above 0 dBm. The
+RF transients of the gain-control benches read the swing at c1 about 1 dB
+high with ngspice's own time step, so their ramp levels in section 5 lie
+about 1 dB lower than the same circuit gives with a 5 ps step (design notes
+section 7.17).
 
 At typical:
 
@@ -442,10 +447,12 @@ carries an abrupt burst at full gain. The largest abrupt 5.2 GHz burst that
 the macro runs through for 150 ns with the loop acting comes from the burst
 record (doc/burst.rst, runs on commit {burst_commit}), which also lists the
 device voltages at every level. In mode 4 the detector's limiter holds the
-sg13_lv devices on its coupled node within 1.32 V for a -14 dBm burst at
-every corner, while the stage-1 cascode's Vce reaches 1.63 V at slow_cold,
-so the input range within the device ratings before the loop acts lies
-below -14 dBm.
+sg13_lv devices on its coupled node within 1.32 V up to -13 dBm at typical
+and -15 dBm at slow_cold. The stage-1 cascode's Vce reaches 1.6 V at
+-15 dBm at typical and exceeds it at -16 dBm at slow_cold, and at fast_hot
+the decoder's nodes undershoot ground at each mode step. The input range
+within every device rating before the loop acts is therefore -15 dBm at
+typical and lies below -16 dBm at slow_cold and fast_hot.
 
 {strong}
 
@@ -489,9 +496,10 @@ following items were open:
   {lv_fast_hot} V against 1.32 V, where VDD equals the limit and RF ripple on
   control lines held at a rail exceeds it (out of reach after three attempts)
 - the stage-1 cascode's npn13G2 Vce in mode 4 before the loop acts, over
-  1.6 V from a -14 dBm burst at slow_cold
-- mode 2's input P1dB, which lies below the level at which the loop enters
-  mode 2 (section 4)
+  1.6 V at slow_cold from the wakeup bench's -15 dBm burst and from -16 dBm
+  in the burst record
+- sg13_lv voltages over 1.32 V at PD release (the comparators' hysteresis
+  switches) and at fast_hot mode steps (the bias mirror's decoder)
 - the run time of the whole sign-off on the slowest host of its kind
 - the budgets of the detector and comparator offsets, the detector's lag and
   the mirror's compliance, which no row judges
