@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the sign-off run of commit e0ac786 (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml` on this machine), unless a row says otherwise. Since that commit the model bench's transistor ramp takes a 5 ps step and starts 2 dB under T1 (design notes 7.17), so the model rows come from `signoff sim` runs of the model bench on commit 78e42e1 at each corner; the documents, the pending list and the attempt records changed too. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
+The figures below come from the sign-off run of commit 4149da4 (`signoff run signoff/sniffhold.toml` on this machine; `signoff run signoff/lna_core.toml` of commit e0ac786 for the core row), unless a row says otherwise. An earlier sign-off run of commit e0ac786, before the model ramp's 5 ps step, gave the same figure for every row but the model's. Since commit 4149da4 only documents, the pending list and the datasheet text changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
 
 The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault, a ladder segment written ten times too short, fails the T1-swing row, so all three faults of the macro are caught. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
