@@ -20,6 +20,36 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 The figures below come from the sign-off run of commit 4149da4 (`signoff run signoff/sniffhold.toml` on this machine; `signoff run signoff/lna_core.toml` of commit e0ac786 for the core row), unless a row says otherwise. An earlier sign-off run of commit e0ac786, before the model ramp's 5 ps step, gave the same figure for every row but the model's. Since commit 4149da4 only documents, the pending list and the datasheet text changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
 
+| Figure | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -6.6, 10.8, 14.3, 18.7 | -3.8, 13.2, 16.7, 21.0 | -8.9, 8.8, 12.4, 16.7 | sparam, extracted core |
+| Gain span, least step (dB) | at least 9, 2 | 25.2, 3.50 | 24.8, 3.47 | 25.6, 3.52 | sparam, extracted core |
+| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 228 | 181 | 266 | sparam, extracted core |
+| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.3 | -17.1 | -16.3 | sparam, extracted core |
+| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -22.6 | -17.1 | -22.7 | sparam, extracted core |
+| Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
+| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.97 | 1.56 | 2.32 | noise, extracted core |
+| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 22.3 | 25.1 | 19.8 | core (`signoff run signoff/lna_core.toml`), extracted core |
+| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.5 | 80.0 | 65.6 | wakeup, extracted core |
+| det - rep at the end of blanking, worst stored mode (mV) | | 0.92 | 0.74 | 0.78 | wakeup, extracted core |
+| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | 0 of 15 | agc, extracted core |
+| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -25.8, -22.4, -18.0 | -29.1, -25.8, -21.3 | -23.5, -20.2, -15.8 | agc, extracted core |
+| Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
+| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -28.0, -24.4, -20.2 | -30.4, -27.0, -22.7 | -25.5, -22.0, -17.9 | flash, extracted core |
+| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -6.9, -7.9, 10.8 | -4.9, -6.5, 13.2 | -8.7, -9.0, 8.8 | strong, extracted core |
+| T3 and mode-1 exit on 100 dB/us rising ramps (dBm of ramp level), margin (dB) | margin at least 1 (project row) | -19.3, -22.0, 2.74 | -21.9, -25.1, 3.19 | -16.9, -19.6, 2.70 | strong, extracted core |
+| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.207 | 1.110 | 1.3208, out of reach (design notes 7.6) | strong, extracted core |
+| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.178, 0 | 1.329, 0 | 1.173, 0 | strong, extracted core |
+| Largest abrupt burst in mode 4 that runs for 150 ns (dBm), largest within every device rating | | 0, -15 | 0, below -16 | -11, below -16 | `make burst` on commit 0444c9e, doc/burst.rst, extracted core |
+| Input P1dB, modes 4, 3, 2, 1 (dBm) | above each mode's entry level (goal) | -23.6, -23.7, -23.9, -12.0 | -25.8, -25.9, -26.1, -16.7 | -21.1, -21.2, -21.5, above 0 | `make linearity` on commit 74b0f3a, doc/linearity.rst, extracted core; every mode meets its goal |
+| Active power, mode 4 (mW) | at most 16 | 14.51 | | | power, extracted core |
+| Power-down current (uA) | below 10 (stretch) | | | 7.39 | pdcurrent, extracted core |
+| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.48, 0.57, 0.46 | | thresholds, extracted core |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
+| First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -28.70, -28.70, 0.004 | -31.39, -31.65, 0.26 | -26.59, -26.60, 0.004 | model, extracted core and envelope model |
+| Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 118.2 | 109.7 | 124.8 | model, extracted core |
+| Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
+
 The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault, a ladder segment written ten times too short, fails the T1-swing row, so all three faults of the macro are caught. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 The drawn core measures 491 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
