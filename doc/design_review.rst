@@ -162,7 +162,7 @@ table, with the state of the circuit that is committed here.
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Met. The CI run of commit 7a09904 took 137.3 core-minutes for the whole .ci/run (31.9 minutes on 8 cores), after the agc and wakeup decks restored the trtol that ngspice cuts in a deck with an XSPICE device (design notes 3.9). The agc runs at typical and slow_cold still took 751 and 1018 s against 720 s each, with eight to eleven runs sharing the cores (design notes 3.6, signoff/pending).
+     - Open. The sign-off of commit 4149da4 took 143.4 core-minutes on this host with other runs sharing it, after KLU (design notes 7.14) and the model ramp's 5 ps step (design notes 7.17), so 160 on the slowest host is not shown (signoff/pending). Before that, the CI run of commit 7a09904 took 137.3 core-minutes for the whole .ci/run (31.9 minutes on 8 cores), after the agc and wakeup decks restored the trtol that ngspice cuts in a deck with an XSPICE device (design notes 3.9). The agc runs at typical and slow_cold still took 751 and 1018 s against 720 s each, with eight to eleven runs sharing the cores (design notes 3.6, signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
