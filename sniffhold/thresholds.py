@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from .waves import MeasurementError, SUPPLIES, read_table, run_folder, setting
+from .waves import MeasurementError, SUPPLIES, read_table, run_folder, setting, value_at
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
 PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
@@ -31,12 +31,22 @@ def ramp_schedule(rate_db_per_us, p_start=-33.0):
             "t_end": t_stop + 15e-9}
 
 
+def exit_schedule(t3_dbm, fall_db_per_us=100.0):
+    """Mode 1 from the start: no signal until t_on, then 3 dB under the run's own T3, held while the
+    detector settles, then falling at the rate until comparator 3 leaves mode 1, at most to p_floor."""
+    p_hold, p_floor, t_on, t_fall = t3_dbm - 3.0, -45.0, 25e-9, 90e-9
+    return {"p_hold": p_hold, "p_floor": p_floor, "t_on": t_on, "t_fall": t_fall, "fall": fall_db_per_us,
+            "t_end": t_fall + (p_hold - p_floor) / fall_db_per_us * 1e-6}
+
+
 # Sign-off ramps at 100 dB/us from -33 dBm. THRESHOLDS_RATE_DB_US and
 # THRESHOLDS_START_DBM set a slower, longer ramp for the comparison with
-# near-static levels in the design notes, run outside sign-off; every run
-# prints the ramp that it used.
+# near-static levels in the design notes, run outside sign-off, and
+# THRESHOLDS_FALL_DB_US does the same for the exit's fall; every run prints
+# the ramps that it used.
 RATE_DB_PER_US = float(os.environ.get("THRESHOLDS_RATE_DB_US", "100"))
 START_DBM = float(os.environ.get("THRESHOLDS_START_DBM", "-33"))
+FALL_DB_PER_US = float(os.environ.get("THRESHOLDS_FALL_DB_US", "100"))
 RAMP = ramp_schedule(RATE_DB_PER_US, START_DBM)
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
@@ -92,6 +102,52 @@ wrdata {table} {columns}
 """
 
 
+# Comparator 3 takes the exit tap in mode 1, and the loop leaves mode 1 when
+# it falls. The macro is held in mode 1 from the start, since the detector
+# releases from the T3 level at its discharge slew, far slower than it
+# attacks. The deck keeps the main deck's instances in their order, so the
+# macro draws the same mismatch in both runs of a sample.
+EXIT_DECK = """\
+* thresholds exit {label}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/sniffhold_analog.spice"
+
+""" + SUPPLIES + """rpd    pd     0      100
+
+* mode 1 through kit buffers
+xleg0  leg_en0 0    vdd 0  sg13g2_buf_1
+xleg1  leg_en1 0    vdd 0  sg13g2_buf_1
+xleg2  leg_en2 0    vdd 0  sg13g2_buf_1
+
+* no signal, then a level held under T3, then falling, linear in dBm
+blevel level  0  v = max({p_floor}, {p_hold} - {fall} * 1e6 * max(0, time - {t_fall}))
+brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, v(level) / 20) * sin(6.283185307 * {f_rf} * time)
+vacin  emf    emfac  dc 0 ac 1
+rsrc   emfac  rfin   50
+rload  rfout  0      50
+
+xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 flash2  sniffhold_analog
+xnext0 next0 flash0 vdd 0  sg13g2_buf_1
+xnext1 next1 flash1 vdd 0  sg13g2_buf_1
+xnext2 next2 flash2 vdd 0  sg13g2_buf_1
+
+.option reltol=1e-3
+
+.control
+set num_threads=1
+* nothing is measured after comparator 3 has left mode 1
+stop when time > {t_fall} when v(flash2) < {v_low}
+tran 10p {t_end} 0 1n
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(flash2) v(level)
+.endc
+.end
+"""
+
+
 def mismatch_free(header):
     """The same corner's header with every _mismatch section replaced by its plain one."""
     lines = header.split("\n")
@@ -106,17 +162,40 @@ def ramp_level(time, ramp=RAMP):
     return ramp["p_start"] + numpy.clip(share, 0.0, 1.0) * (ramp["p_stop"] - ramp["p_start"])
 
 
-def trip_times(time, volts, vdd):
-    """Time of the first rising crossing of vdd/2 after the ramp starts, by interpolation."""
-    high = volts > vdd / 2
-    if high[time >= RAMP["t_start"]][0]:
-        raise MeasurementError("a comparator is already set when the ramp starts")
-    rising = numpy.flatnonzero(~high[:-1] & high[1:] & (time[1:] > RAMP["t_start"]))
-    if not len(rising):
-        raise MeasurementError("a comparator never trips during the ramp")
-    index = rising[0]
-    share = (vdd / 2 - volts[index]) / (volts[index + 1] - volts[index])
+def crossing(time, volts, threshold, after, rising=True):
+    """Time of the first crossing of threshold in one direction after a time, by interpolation."""
+    high = volts > threshold
+    start = numpy.flatnonzero(time >= after)
+    if not len(start):
+        raise MeasurementError(f"the run ends before {after:.4g} s")
+    if high[start[0]] == rising:
+        raise MeasurementError(f"a comparator is already {'set' if rising else 'clear'} at {after:.4g} s")
+    edges = numpy.flatnonzero((high[:-1] != rising) & (high[1:] == rising) & (time[1:] > after))
+    if not len(edges):
+        raise MeasurementError(f"a comparator never {'trips' if rising else 'releases'} after {after:.4g} s")
+    index = edges[0]
+    share = (threshold - volts[index]) / (volts[index + 1] - volts[index])
     return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def trip_times(time, volts, vdd):
+    """Time of the first rising crossing of vdd/2 after the ramp starts."""
+    return crossing(time, volts, vdd / 2, RAMP["t_start"])
+
+
+def exit_time(time, flash2, vdd, schedule):
+    """Time at which comparator 3 leaves mode 1, its first falling crossing of vdd/2 once the level falls.
+    It must be set when the fall starts, or the held level lies under the exit."""
+    if value_at(time, flash2, schedule["t_fall"]) < vdd / 2:
+        raise MeasurementError("comparator 3 is not set in mode 1 when the level starts to fall")
+    return crossing(time, flash2, vdd / 2, schedule["t_fall"], rising=False)
+
+
+def deviations(sampled, nominal):
+    """Each trip's distance from its mismatch-free level, whichever side it lies."""
+    if len(sampled) != len(nominal):
+        raise MeasurementError("the sampled and mismatch-free runs hold different trips")
+    return [abs(level - reference) for level, reference in zip(sampled, nominal)]
 
 
 def envelope(time, volts, when, periods=4):
@@ -136,32 +215,49 @@ def run_cost(text):
     return float(seconds[1]), int(points[1])
 
 
-def simulate(folder, label, header, netlist, root):
-    """One run; returns (trip levels in dBm, stage-1 gain in dB, c1 amplitude and detector change at T1)."""
-    table = f"{label}.dat"
-    (folder / f"{label}.header.spice").write_text(header)
-    values = dict(RAMP, label=label, header=folder / f"{label}.header.spice", netlist=netlist, root=root,
-                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES),
-                  v_stop=0.9 * setting("SIGNOFF_VDD"))
-    (folder / f"{label}.sp").write_text(DECK.format(**values))
+def ngspice(folder, label, deck):
+    (folder / f"{label}.sp").write_text(deck)
     with open(folder / f"{label}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=MINUTES * 60)
     text = (folder / f"{label}.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
         raise MeasurementError(f"ngspice failed in the {label} run; see {folder / (label + '.log')}")
+    return text
+
+
+def simulate(folder, label, header, netlist, root):
+    """Both runs of one sample; returns (T1, T2, T3 and the mode-1 exit in dBm, stage-1 gain in dB,
+    c1 amplitude and detector change at T1, CPU seconds and time points of both runs)."""
+    table = f"{label}.dat"
+    (folder / f"{label}.header.spice").write_text(header)
+    vdd = setting("SIGNOFF_VDD")
+    values = dict(RAMP, label=label, header=folder / f"{label}.header.spice", netlist=netlist, root=root,
+                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES), v_stop=0.9 * vdd)
+    text = ngspice(folder, label, DECK.format(**values))
     gain = re.search(r"(?m)^s1gain_db\s*=\s*(\S+)", text)
     if not gain:
         raise MeasurementError(f"the {label} run printed no stage-1 gain")
     columns = read_table(folder / table, list(FLASH + PROBES))
-    vdd = setting("SIGNOFF_VDD")
     trips = [trip_times(columns["time"], columns[name], vdd) for name in FLASH]
     first = trips[0]
     swing = envelope(columns["time"], columns["v(xdut.c1)"], first)
     detector = columns["v(xdut.vdet)"] - columns["v(xdut.vrep)"]
     quiet = (columns["time"] > 15e-9) & (columns["time"] < RAMP["t_on"] - 5e-9)
     change = float(numpy.interp(first, columns["time"], detector) - detector[quiet].mean())
-    return [float(ramp_level(when)) for when in trips], float(gain[1]), swing, change, run_cost(text)
+    levels = [float(ramp_level(when)) for when in trips]
+
+    schedule = exit_schedule(levels[2], FALL_DB_PER_US)
+    exit_label = f"{label}_exit"
+    values = dict(schedule, label=exit_label, header=folder / f"{label}.header.spice", netlist=netlist,
+                  root=root, emf0=EMF_0DBM, f_rf=F_RF, table=f"{exit_label}.dat", v_low=0.1 * vdd)
+    exit_text = ngspice(folder, exit_label, EXIT_DECK.format(**values))
+    tail = read_table(folder / f"{exit_label}.dat", ["v(flash2)", "v(level)"])
+    when = exit_time(tail["time"], tail["v(flash2)"], vdd, schedule)
+    levels.append(float(numpy.interp(when, tail["time"], tail["v(level)"])))
+
+    costs = [run_cost(text), run_cost(exit_text)]
+    return levels, float(gain[1]), swing, change, [sum(cost[0] for cost in costs), sum(cost[1] for cost in costs)]
 
 
 def plain_header(header):
@@ -180,7 +276,8 @@ def shared_nominal(folder, header, netlist, root, simulate=simulate):
     recorded, so that every sample fails with it. Returns (result, ran here)."""
     plain = plain_header(header)
     cells = Path(netlist).read_text()
-    parts = [DECK, json.dumps(RAMP), plain, cells, (root / "spice" / "sniffhold_analog.spice").read_text(),
+    parts = [DECK, EXIT_DECK, json.dumps(RAMP), str(FALL_DB_PER_US), plain, cells,
+             (root / "spice" / "sniffhold_analog.spice").read_text(),
              os.environ.get("SIGNOFF_VDD", "")]
     key = hashlib.sha256("\n".join(parts).encode()).hexdigest()[:16]
     home = folder.parent / f"nominal-{key}"
@@ -213,13 +310,15 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         sampled = simulate(folder, "sampled", header, netlist, root)
         nominal, ran_here = shared_nominal(folder, header, netlist, root)
+        spread = deviations(sampled[0], nominal[0])
     except (MeasurementError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
-    for index, (level, reference) in enumerate(zip(sampled[0], nominal[0]), start=1):
-        print(f"t{index}_dbm = {level:.4f}")
-        print(f"t{index}_nominal_dbm = {reference:.4f}")
-        print(f"dev{index}_db = {abs(level - reference):.4f}")
+    names = (("t1", "dev1"), ("t2", "dev2"), ("t3", "dev3"), ("exit", "dev_exit"))
+    for (name, deviation), level, reference, distance in zip(names, sampled[0], nominal[0], spread):
+        print(f"{name}_dbm = {level:.4f}")
+        print(f"{name}_nominal_dbm = {reference:.4f}")
+        print(f"{deviation}_db = {distance:.4f}")
     print(f"s1gain_db = {sampled[1]:.4f}")
     print(f"s1gain_dev_db = {sampled[1] - nominal[1]:.4f}")
     print(f"c1_t1_mv = {sampled[2] * 1e3:.3f}")
@@ -230,6 +329,7 @@ def main():
     print(f"nominal_ran_here = {int(ran_here)}")
     print(f"ramp_db_per_us = {RATE_DB_PER_US:g}")
     print(f"ramp_start_dbm = {START_DBM:g}")
+    print(f"fall_db_per_us = {FALL_DB_PER_US:g}")
     return 0
 
 

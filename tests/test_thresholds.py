@@ -92,6 +92,53 @@ def test_ramp_schedule_rate():
     assert thresholds.ramp_level(fast["t_start"] + 10e-9, fast) == pytest.approx(-32.0)
 
 
+def test_exit_schedule_follows_t3():
+    schedule = thresholds.exit_schedule(-21.8, 100)
+    assert schedule["p_hold"] == pytest.approx(-24.8)
+    assert schedule["t_end"] - schedule["t_fall"] == pytest.approx((45.0 - 24.8) * 10e-9)
+    assert thresholds.exit_schedule(-21.8, 10)["t_end"] - schedule["t_fall"] == pytest.approx(2020e-9)
+
+
+def test_falling_crossing_after_a_time():
+    time = numpy.linspace(0, 400e-9, 4001)
+    volts = numpy.where((time > 100e-9) & (time < 300e-9), 1.08, 0.0)
+    assert thresholds.crossing(time, volts, 0.54, 150e-9, rising=False) == pytest.approx(300e-9, abs=0.2e-9)
+    assert thresholds.crossing(time, volts, 0.54, 50e-9) == pytest.approx(100e-9, abs=0.2e-9)
+    with pytest.raises(MeasurementError):
+        thresholds.crossing(time, volts, 0.54, 50e-9, rising=False)
+    with pytest.raises(MeasurementError):
+        thresholds.crossing(time, volts, 0.54, 500e-9)
+
+
+def exit_wave(set_at, release):
+    """Comparator 3 set in the hold at set_at and released at release."""
+    time = numpy.linspace(0, 300e-9, 3001)
+    return time, numpy.where((time > set_at) & (time < release), 1.08, 0.0)
+
+
+def test_exit_is_the_release_after_the_fall_starts():
+    schedule = thresholds.exit_schedule(-21.8)
+    assert thresholds.exit_time(*exit_wave(65e-9, 150e-9), 1.08, schedule) == pytest.approx(150e-9, abs=0.2e-9)
+    assert thresholds.exit_time(*exit_wave(65e-9, 210e-9), 1.08, schedule) == pytest.approx(210e-9, abs=0.2e-9)
+
+
+def test_exit_not_set_at_the_fall_or_never_released_fails():
+    schedule = thresholds.exit_schedule(-21.8)
+    with pytest.raises(MeasurementError):
+        thresholds.exit_time(*exit_wave(65e-9, 80e-9), 1.08, schedule)
+    with pytest.raises(MeasurementError):
+        thresholds.exit_time(*exit_wave(100e-9, 210e-9), 1.08, schedule)
+    with pytest.raises(MeasurementError):
+        thresholds.exit_time(*exit_wave(65e-9, 400e-9), 1.08, schedule)
+
+
+def test_deviation_has_no_sign():
+    assert thresholds.deviations([-30.0, -25.5], [-29.5, -26.0]) == pytest.approx([0.5, 0.5])
+    assert thresholds.deviations([-29.5, -26.0], [-30.0, -25.5]) == pytest.approx([0.5, 0.5])
+    with pytest.raises(MeasurementError):
+        thresholds.deviations([-30.0], [-29.5, -26.0])
+
+
 def test_plain_header_is_the_same_for_every_sample():
     other = HEADER.replace("sample 3", "sample 17").replace("seed=3", "seed=17")
     assert thresholds.plain_header(HEADER) == thresholds.plain_header(other)
@@ -116,11 +163,11 @@ def test_shared_nominal_runs_once(tmp_path, monkeypatch):
     def fake(folder, label, header, netlist, root):
         calls.append(folder)
         assert "_mismatch" not in header and Path(netlist).read_text() == "* cells\n"
-        return [[-22.0, -19.5, -16.0], 15.6, 0.29, 0.21, [120.0, 17000]]
+        return [[-22.0, -19.5, -16.0, -24.0], 15.6, 0.29, 0.21, [120.0, 17000]]
     first = thresholds.shared_nominal(folders[0], HEADER, tmp_path / "cells.spice", tmp_path, simulate=fake)
     second = thresholds.shared_nominal(folders[1], HEADER.replace("seed=3", "seed=4"), tmp_path / "cells.spice",
                                        tmp_path, simulate=fake)
-    assert first == ([[-22.0, -19.5, -16.0], 15.6, 0.29, 0.21, [120.0, 17000]], True)
+    assert first == ([[-22.0, -19.5, -16.0, -24.0], 15.6, 0.29, 0.21, [120.0, 17000]], True)
     assert second == (first[0], False) and len(calls) == 1
 
 
@@ -140,7 +187,7 @@ def test_shared_nominal_depends_on_the_cells(tmp_path, monkeypatch):
     calls = []
     def fake(folder, label, header, netlist, root):
         calls.append(Path(netlist).read_text())
-        return [[-22.0, -19.5, -16.0], 15.6, 0.29, 0.21, [120.0, 17000]]
+        return [[-22.0, -19.5, -16.0, -24.0], 15.6, 0.29, 0.21, [120.0, 17000]]
     thresholds.shared_nominal(folders[0], HEADER, tmp_path / "cells.spice", tmp_path, simulate=fake)
     (tmp_path / "cells.spice").write_text("* other cells\n")
     thresholds.shared_nominal(folders[1], HEADER, tmp_path / "cells.spice", tmp_path, simulate=fake)
