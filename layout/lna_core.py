@@ -434,8 +434,9 @@ def build(out):
         draw.cuts("M3", cbs_x, y - 0.9, cbs_x + 1.0, y + 0.9)
     draw.rect("M2", cbs_x, min(cbs_y) - 0.9, cbs_x + 1.0, cbs_riser[3])
     draw.stack("M2", "TM1", *cbs_riser)
-    # steering collectors to a Topmetal1 riser at the right end
-    vcc_x = steer_ends[1] + 1.0
+    # steering collectors to a Topmetal1 riser at the right end, clear of
+    # the cb1 riser and its cap when the rows end level
+    vcc_x = max(steer_ends[1] + 1.0, cascode_ends[1] + 4.0)
     for y in (steer_y, -steer_y):
         draw.rect("M3", steer_ends[1] - 1.0, y - 0.9, vcc_x + 3.0, y + 0.9)
         draw.stack("M3", "TM1", vcc_x, y - 0.9, vcc_x + 3.0, y + 0.9)
@@ -615,7 +616,9 @@ def build(out):
     caps1_bottom = cbs_riser[3] + 1.5
     cb1_right = cascode_ends[1] + 2.0
     cb1_box = (cb1_right - cb1.size, caps1_bottom, cb1_right, caps1_bottom + cb1.size)
-    cbs_box = (cb1_box[0] - 3.0 - cbs.size, caps1_bottom, cb1_box[0] - 3.0, caps1_bottom + cbs.size)
+    # cbs beside cb1, or over the cbs and tie risers once the rows outrun the caps
+    cbs_left = min(cb1_box[0] - 3.0 - cbs.size, array_ends[1] - 10.0)
+    cbs_box = (cbs_left, caps1_bottom, cbs_left + cbs.size, caps1_bottom + cbs.size)
     if cbs_box[2] < cbs_riser[2] + 0.6:
         raise SystemExit("lna_core: the cbs riser misses its cap")
     draw.put(cb1, Place(cb1_box[0] - cb1.bottom[0], caps1_bottom - cb1.bottom[1]))

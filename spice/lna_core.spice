@@ -55,34 +55,118 @@ xrf1    ref1   base1  vss    rppd w=1u  l=6.65u  b=0   $ 1.8 kohm, base node und
 * ---------------------------------------------------------------------------
 * Stage 1 cascode
 * ---------------------------------------------------------------------------
-* 4 x Nx=8 at 125 uA per emitter (table 117-138 uA row, fT 107-120 GHz)
-xqc1_0  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
-xqc1_1  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
-xqc1_2  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
-xqc1_3  c1     cb1    q1c    vss    npn13G2 Nx=8   $ 1 of 4, 1 mA, fT near its peak
+* 32 x Nx=1 at 125 uA per emitter (table 117-138 uA row, fT 107-120 GHz).
+* The kit draws HBT area per instance at 10%, so the main and steering
+* cascodes are built from single-emitter instances and the mode-1 split
+* spreads by about 1.4% (0.13 dB at c1).
+xqc1_00 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_01 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_02 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_03 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_04 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_05 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_06 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_07 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_08 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_09 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_10 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_11 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_12 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_13 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_14 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_15 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_16 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_17 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_18 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_19 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_20 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_21 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_22 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_23 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_24 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_25 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_26 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_27 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_28 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_29 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_30 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
+xqc1_31 c1     cb1    q1c    vss    npn13G2 Nx=1   $ 1 of 32, 125 uA, one draw of the mode-1 split
 xrs1    vcc    cb1    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper
 xcb1    cb1    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass
 
 * ---------------------------------------------------------------------------
 * Stage 1 steering cascode
 * ---------------------------------------------------------------------------
-* In mode 1 the bias block lifts sbias to VCC and these twelve devices take
-* three quarters of the stage-1 signal current to VCC at the main cascode's
-* own current density, so c1 carries 12 dB less. Elsewhere sbias is held
-* at ground and the devices add only their reverse-biased emitter charge at
+* In mode 1 the bias block lifts sbias to VCC and these 64 devices take two
+* thirds of the stage-1 signal current to VCC at the main cascode's own
+* current density, so c1 carries 9.5 dB less, which still holds the
+* stage-1 cascode within its rating at -8 dBm. Elsewhere sbias is held at
+* ground and the devices add only their reverse-biased emitter charge at
 * q1c.
-xqs1_00 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_01 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_02 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_03 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_04 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_05 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_06 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_07 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_08 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_09 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_10 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
-xqs1_11 vcc    cbs    q1c    vss    npn13G2 Nx=8   $ 1 of 12, 3:1 against the main cascode
+xqs1_00 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_01 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_02 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_03 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_04 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_05 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_06 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_07 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_08 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_09 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_10 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_11 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_12 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_13 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_14 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_15 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_16 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_17 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_18 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_19 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_20 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_21 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_22 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_23 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_24 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_25 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_26 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_27 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_28 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_29 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_30 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_31 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_32 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_33 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_34 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_35 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_36 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_37 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_38 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_39 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_40 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_41 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_42 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_43 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_44 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_45 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_46 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_47 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_48 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_49 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_50 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_51 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_52 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_53 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_54 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_55 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_56 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_57 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_58 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_59 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_60 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_61 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_62 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
+xqs1_63 vcc    cbs    q1c    vss    npn13G2 Nx=1   $ 1 of 64, 2:1 against the main cascode
 xrss    sbias  cbs    vss    rppd w=4u  l=0.50u  b=0   $ 50 ohm base stopper, as xrs1
 xcbs    cbs    vss    cap_cmim w=36.51u l=36.51u      $ 2 pF base bypass, as xcb1
 
