@@ -37,7 +37,7 @@ EDGE = 0.2e-9
 # more than its falling trip.
 RAMP_RATES = (0.25e6, 1.0e6)          # V/s
 RAMP_TOP = 0.36
-EXIT_TOP = 0.06
+EXIT_TOP = 0.10
 RAMP_BOTTOM = -0.04
 RAMP_SETTLE = 150e-9
 

@@ -301,9 +301,9 @@ NFmin (Design of Variable Gain Low Noise Amplifier with Memory Effects
 Feedback for 5.2 GHz Band, section II-2). The second stage is eight equal
 degenerated units, of which 1, 2, 3 or 5 are on, so the gain steps follow the
 unit count. Each unit takes c1 through a capacitive divider, so stage 2
-compresses above the level at which the loop enters each mode. In mode 1 a steering cascode beside the stage-1 cascode takes
-three quarters of the stage-1 signal current, so the interstage node c1
-carries 12 dB less.
+compresses above the level at which the loop enters each mode. In mode 1 a
+steering cascode beside the stage-1 cascode takes two thirds of the stage-1
+signal current, so the interstage node c1 carries 9.5 dB less.
 
 A peak detector with a no-signal replica reads c1. Three comparators with
 hysteresis hold det - rep against taps of a resistor ladder on VREF and give

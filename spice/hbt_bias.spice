@@ -107,7 +107,7 @@ xmln2   sw_p   steer_off vss  vss    sg13_hv_nmos w=2u   l=0.45u ng=1   $ pulls 
 xmlp1   sw_n   sw_p   vcc    vcc    sg13_hv_pmos w=0.5u l=0.45u ng=1   $ weak latch load, loses to xmln1
 xmlp2   sw_p   sw_n   vcc    vcc    sg13_hv_pmos w=0.5u l=0.45u ng=1   $ weak latch load, loses to xmln2
 * The switch carries the steering base current, under 20 uA, so its drop
-* stays below 1 mV and the 3:1 split follows the emitter count.
+* stays below 1 mV and the 2:1 split follows the emitter count.
 xmsp    sbias  sw_n   vcc    vcc    sg13_hv_pmos w=20u  l=0.45u ng=4   $ lifts sbias to VCC in mode 1
 xmsn    sbias  steer_off vss vss    sg13_hv_nmos w=2u   l=0.45u ng=1   $ holds sbias at ground otherwise and in PD
 
