@@ -71,8 +71,8 @@ class Run:
             raise SheetError("the run holds no thresholds samples")
         rows = [printed(folder) for folder in folders]
         for folder, row in zip(folders, rows):
-            for index in (1, 2, 3):
-                for name in (f"t{index}_dbm", f"t{index}_nominal_dbm"):
+            for trip in ("t1", "t2", "t3", "exit"):
+                for name in (f"{trip}_dbm", f"{trip}_nominal_dbm"):
                     if name not in row:
                         raise SheetError(f"{folder} printed no {name}")
         return rows
@@ -156,9 +156,9 @@ def rf_table(run, lin, corner):
                   "IIP3 (dBm)"], rows)
 
 
-def spread(samples, index):
-    deviations = [sample[f"t{index}_dbm"] - sample[f"t{index}_nominal_dbm"] for sample in samples]
-    return samples[0][f"t{index}_nominal_dbm"], statistics.stdev(deviations), max(abs(d) for d in deviations)
+def spread(samples, trip):
+    deviations = [sample[f"{trip}_dbm"] - sample[f"{trip}_nominal_dbm"] for sample in samples]
+    return samples[0][f"{trip}_nominal_dbm"], statistics.stdev(deviations), max(abs(d) for d in deviations)
 
 
 # ---------------------------------------------------------------------------
@@ -168,7 +168,7 @@ def spread(samples, index):
 def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, model_label):
     per_corner = {corner: rf_table(run, lin, corner) for corner in CORNERS}
     samples = run.samples()
-    thresholds = [spread(samples, index) for index in (1, 2, 3)]
+    thresholds = [spread(samples, trip) for trip in ("t1", "t2", "t3", "exit")]
     width, height = size
 
     def row3(bench, name, places=1, scale=1.0):
@@ -187,16 +187,16 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
         ["Mode steps to 3, 2, 1 on the agc's 44 dB/us ramp (dBm)",
          *[", ".join(fixed(run.value("agc", corner, f"step{mode}_dbm")) for mode in (3, 2, 1))
            for corner in CORNERS]],
-        ["T3 in mode 2 and the mode-1 exit on 100 dB/us ramps (dBm)",
+        ["T3 in mode 2 and comparator 3's rising trip on the exit tap in mode 1, on 100 dB/us rising ramps (dBm)",
          *[f"{fixed(run.value('strong', corner, 't3_dbm'))}, {fixed(run.value('strong', corner, 'exit_dbm'))}"
            for corner in CORNERS]],
         ["Flash trip order errors (at most 0)", *row3("flash", "order_errors", 0)],
-        ["Exit below T3 (dB, at least 1)", *row3("strong", "exit_margin_db", 2)],
+        ["Rising exit trip below T3 (dB, at least 1)", *row3("strong", "exit_margin_db", 2)],
         ["Gain-mode checkpoints missed in the agc sequence (at most 0)", *row3("agc", "mode_errors", 0)],
     ])
     mismatch = table(["Threshold", "Mismatch-free trip (dBm)", "Sigma (dB)", "Worst deviation (dB)", "Limit (dB)"],
-                     [[f"T{index}", fixed(nominal, 2), fixed(sigma, 3), fixed(worst, 2), "1"]
-                      for index, (nominal, sigma, worst) in zip((1, 2, 3), thresholds)])
+                     [[name, fixed(nominal, 2), fixed(sigma, 3), fixed(worst, 2), "1"]
+                      for name, (nominal, sigma, worst) in zip(("T1", "T2", "T3", "Mode-1 exit"), thresholds)])
     strong = table(["Figure", "Limit", *CORNERS], [
         ["Mode 2 small-signal gain (dB)", "", *row3("strong", "gain_m2_db", 1)],
         ["Mode 1 gain at -14 dBm (dB)", "", *row3("strong", "gain_m1_14_db", 1)],
@@ -244,7 +244,9 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
                            rf_fast_hot=per_corner["fast_hot"], general=general, trips=trips, mismatch=mismatch,
                            count=len(samples), strong=strong, wake=wake, power=power, logic=logic, model=model,
                            width=fixed(width), height=fixed(height), peak_ghz=fixed(peak_frequency(run), 2),
-                           lv_fast_hot=fixed(run.value("strong", "fast_hot", "lv_max_v"), 4))
+                           lv_fast_hot=fixed(run.value("strong", "fast_hot", "lv_max_v"), 4),
+                           exit_rise=fixed(run.value("model", "typical", "exit_rise_mv"), 1),
+                           exit_fall=fixed(run.value("model", "typical", "exit_fall_mv"), 1))
 
 
 def peak_frequency(run):
@@ -265,7 +267,7 @@ def model_table(run):
                                                for c in CORNERS]],
         ["First step, model (dBm)", "", *[fixed(run.value("model", c, "first_step_dbm_model"), 2) for c in CORNERS]],
         ["Difference (dB)", "at most 1", *[fixed(run.value("model", c, "first_step_err_db"), 2) for c in CORNERS]],
-        ["Static T1, T2, T3 and mode-1 exit of the model (dBm)", "",
+        ["Static T1, T2, T3 and the exit tap's rising trip of the model (dBm)", "",
          *[", ".join(fixed(run.value("model", c, f"{name}_static_dbm"), 1) for name in ("t1", "t2", "t3", "exit"))
            for c in CORNERS]],
         ["Swing at c1 at T1 (mV)", "at least 90 at typical", *[fixed(run.value("model", c, "c1_t1_mv"), 1)
@@ -425,13 +427,23 @@ The agc sequence starts after reset with no signal, ramps from -45 to
 
 {trips}
 
+The loop leaves mode 1 only when comparator 3 falls below the exit tap less
+its hysteresis (det - rep of {exit_rise} mV rising and {exit_fall} mV falling at
+typical in the model's block runs), so a falling input keeps mode 1 several
+dB below these rising trips. The exit, the level at which the loop leaves
+mode 1, is given with the thresholds' spread below.
+
 The mode trace of the agc run at typical is plotted below.
 
 .. image:: plots/agc_modes.png
 
 The thresholds are untrimmed. Their spread over {count} mismatch samples at
 slow_cold, on a 100 dB/us ramp from -33 dBm, is given in the following table
-against the mismatch-free run of the same ramp (thresholds bench).
+against the mismatch-free run of the same ramp (thresholds bench). The
+mode-1 exit is the level at which comparator 3 falls in mode 1, from a run of
+each sample held in mode 1 3 dB under its own T3 and then falling at
+100 dB/us. The detector's release lags that fall, so the exit lies some dB
+below the level at which a held input leaves mode 1.
 
 {mismatch}
 

@@ -136,7 +136,7 @@ def plot_agc(spec, out, label, deck):
 def sample_levels(folder):
     text = (folder / "command.log").read_text(errors="replace")
     levels = {}
-    for name in ("t1_dbm", "t2_dbm", "t3_dbm", "t1_nominal_dbm", "t2_nominal_dbm", "t3_nominal_dbm"):
+    for name in [f"{trip}{kind}_dbm" for trip in ("t1", "t2", "t3", "exit") for kind in ("", "_nominal")]:
         match = re.search(rf"(?m)^{name} = (\S+)$", text)
         if not match:
             raise PlotError(f"{folder / 'command.log'} prints no {name}")
@@ -150,17 +150,19 @@ def plot_thresholds(spec, out, label):
         raise PlotError(f"{spec / 'thresholds'} holds no samples")
     samples = [sample_levels(folder) for folder in folders]
     figure, axes = plt.subplots(figsize=(6.0, 3.0))
-    for index, colour in zip((1, 2, 3), ("tab:green", "tab:orange", "tab:blue")):
-        deviation = numpy.array([sample[f"t{index}_dbm"] - sample[f"t{index}_nominal_dbm"] for sample in samples])
+    trips = ("t1", "t2", "t3", "exit")
+    for index, (trip, colour) in enumerate(zip(trips, ("tab:green", "tab:orange", "tab:blue", "tab:red")), start=1):
+        deviation = numpy.array([sample[f"{trip}_dbm"] - sample[f"{trip}_nominal_dbm"] for sample in samples])
         axes.plot(deviation, numpy.full(len(deviation), index) + numpy.linspace(-0.2, 0.2, len(deviation)),
                   "o", color=colour, markersize=3)
     axes.axvline(-1, color="k", linewidth=0.8)
     axes.axvline(1, color="k", linewidth=0.8)
-    axes.set_yticks((1, 2, 3))
-    axes.set_yticklabels(("T1", "T2", "T3"))
+    axes.set_yticks((1, 2, 3, 4))
+    axes.set_yticklabels(("T1", "T2", "T3", "exit"))
     axes.set_xlim(-1.2, 1.2)
     axes.set_xlabel("deviation from the mismatch-free trip (dB)")
-    axes.set_title(f"Thresholds at slow_cold, {len(samples)} mismatch samples, 100 dB/us ramp", fontsize=9)
+    axes.set_title(f"Thresholds and mode-1 exit at slow_cold, {len(samples)} mismatch samples, 100 dB/us ramps",
+                   fontsize=9)
     axes.grid(alpha=0.3)
     footer(figure, label)
     save(figure, out / "threshold_spread.png")

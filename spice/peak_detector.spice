@@ -50,25 +50,27 @@ XNB     nbias  nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; fo
 * ---------------------------------------------------------------------------
 * Clamp bias
 * ---------------------------------------------------------------------------
-* Five 8u/1u fingers over one 4u/1u device at about 15 times the follower
-* density put det at 78 mV with no signal at slow_cold and 147 mV at
-* fast_hot, low enough for the comparator tails at 1.08 V. When cold the
+* Five 8u/1u fingers over one 7u/1u device put det near 80 mV with no
+* signal at slow_cold, low enough for the comparator tails at 1.08 V. When cold the
 * discharge sinks sit near the edge of saturation, for detector and replica
 * alike. Shared by detector and replica, so its own mismatch cancels.
 XMS     bias   bias   s1     vss    sg13_lv_nmos w=40u  l=1u    ng=5        ; five 2 uA fingers of the clamp stack
-XMS6    s1     s1     vss    vss    sg13_lv_nmos w=4u   l=1u    ng=1        ; half width at 10 uA, sets det's no-signal level
+XMS6    s1     s1     vss    vss    sg13_lv_nmos w=7u   l=1u    ng=1        ; sets det's no-signal level near 80 mV at slow_cold
 XCB     bias   vss    cap_cmim w=10u l=10u                                  ; holds bias against the clamp's RF current
 
 * ---------------------------------------------------------------------------
 * Detector
 * ---------------------------------------------------------------------------
-* 216 fF against about 40 fF on node a, limiter included, loads c1 with
-* 31 fF at typical. Clamp and follower are four 2u/1u fingers each, 8 um2
-* of gate apiece, which is all that node a can carry at that load.
-XCC     c1     a      cap_cmim w=12u l=12u                                  ; 216 fF coupling, 31 fF load on c1
-XMD     bias   bias   a      vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; clamp, four 2u/1u fingers, 8 um2 in all
+* 294 fF against about 75 fF on node a, limiter included, loads c1 with
+* 66 fF at slow_cold and passes 0.8 of its swing. Clamp and follower are
+* four 3u/1.5u fingers each, 18 um2 of gate apiece: det - rep then spreads
+* by 1.44 mV sigma over 30 seeds at slow_cold against 2.09 mV with 8 um2,
+* for 27 fF more on c1. The mode-1 exit lies at a small det - rep, where
+* that offset is a large share of the trip.
+XCC     c1     a      cap_cmim w=14u l=14u                                  ; 294 fF coupling, 0.8 of c1 onto node a
+XMD     bias   bias   a      vss    sg13_lv_nmos w=12u  l=1.5u  ng=4        ; clamp, four 3u/1.5u fingers, 18 um2 in all
 XNA     a      nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; 1 uA clamp sink, sink unit
-XMF     x      a      det    vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; follower, four fingers, node a load
+XMF     x      a      det    vss    sg13_lv_nmos w=12u  l=1.5u  ng=4        ; follower, four fingers, 18 um2 as XMD
 * PMOS charger, three times the follower current onto the hold node. The
 * charger pole at x runs at the follower's sub-uA current, so its gates are
 * kept small; 8u/4u fingers gave a 55 to 71 ns attack.
@@ -87,10 +89,10 @@ XCWD    det    vss    cparasitic c=5f                                       ; wi
 * ---------------------------------------------------------------------------
 * Same devices, currents and capacitors as the detector, so det and rep
 * follow one another through wake-up at every corner.
-XCCR    ar     vss    cap_cmim w=12u l=12u                                  ; stands in for XCC, c1 is an AC ground
-XMDR    bias   bias   ar     vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; as XMD
+XCCR    ar     vss    cap_cmim w=14u l=14u                                  ; stands in for XCC, c1 is an AC ground
+XMDR    bias   bias   ar     vss    sg13_lv_nmos w=12u  l=1.5u  ng=4        ; as XMD
 XNAR    ar     nbias  vss    vss    sg13_lv_nmos w=4u   l=8u    ng=1        ; as XNA
-XMFR    xr     ar     rep    vss    sg13_lv_nmos w=8u   l=1u    ng=4        ; as XMF
+XMFR    xr     ar     rep    vss    sg13_lv_nmos w=12u  l=1.5u  ng=4        ; as XMF
 XPXR    xr     xr     vdd    vdd    sg13_lv_pmos w=2u   l=2u    ng=1        ; as XPX
 XPCR    rep    xr     vdd    vdd    sg13_lv_pmos w=6u   l=2u    ng=3        ; as XPC
 XNDR    rep    nbias  vss    vss    sg13_lv_nmos w=16u  l=8u    ng=4        ; as XND
