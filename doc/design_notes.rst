@@ -216,7 +216,8 @@ offset. Splitting them into separate instances does not help at equal area,
 because the kit draws each instance's threshold with a sigma of 3.9 mV um over
 the root of its own area. A follower of 8u/4u in place of 8u/1u raised the c1
 load from 35 to 93 fF at slow_cold, so the 0.33 mV per device that the budget
-needs would load c1 with several hundred fF. This failure is open.
+needs would load c1 with several hundred fF. This failure is open. Since
+note 7.18 the clamp and follower are 18 um2 each, which gives 1.44 mV.
 
 2.9 Detector gain at T1
 -----------------------
@@ -915,6 +916,8 @@ fast_hot in the trial recorded in the review, and would have needed the
 detector to read the exit within 1.7 dB of T1. With the device off, mode-4
 S21 of the schematic moved from 20.487 to 20.485 dB at typical, and mode 1
 fell from 6.70 to -4.61 dB (signoff sim of the sparam bench, schematic core).
+Since note 7.18 the split is 2:1, built from single-emitter instances, and
+cuts c1 by 9.5 dB.
 
 On the redrawn, extracted core the strong bench gives mode 1 a gain of -3.7
 and -4.5 dB at -14 and -8 dBm at typical, and -4.8 and -5.1 dB at fast_hot,
@@ -950,7 +953,8 @@ typical and fast_hot on the extracted core. Both trips are taken on rising
 100 dB/us ramps, so the detector's lag is common to them, and the exit's
 rising trip lies above its falling trip by the comparator's hysteresis. The
 printed margin is therefore a lower bound on the margin of the exit at which
-the loop leaves mode 1. The controller's rules are unchanged.
+the loop leaves mode 1. The controller's rules are unchanged. Since note
+7.18 the exit tap is at 4 units (40 mV).
 
 7.4 Stage-1 stop ahead of mode 1
 --------------------------------
@@ -1322,4 +1326,95 @@ set a transient gain against an AC gain with the transient reading high
 as the ramp levels of the thresholds, flash and agc benches, lie about 1 dB
 lower in input terms than the same circuit gives with a fine step, and the
 datasheet gives them as those benches print them.
+
+7.18 Mode-1 exit under mismatch
+-------------------------------
+
+The level at which the loop leaves mode 1 is an untrimmed mode threshold,
+but no bench took it over the mismatch samples. The thresholds bench now
+runs each sample a second time in mode 1, held 3 dB under its own T3 until
+comparator 3 is set and then falling at 100 dB/us, and takes the exit where
+comparator 3 falls. A first version took the exit from a tail of the T3 run.
+After the switch to mode 1 the detector released from about 400 mV at its
+discharge slew of about 4.6 mV/ns at slow_cold, so the tail needed 90 ns
+before the fall, and comparator 3 fell at 9 mV of det - rep while det was
+still slewing. The mode-1 run from no signal sets comparator 3 about 42 ns
+after the signal starts, since the detector attacks much faster than it
+releases.
+
+With the 12 dB steering of 4 main against 12 steering Nx=8 instances and the
+2-unit exit tap, the exit spread by 1.08 dB sigma over 30 samples at
+slow_cold, and the worst sample lay 2.50 dB from the mismatch-free -35.10 dBm
+(signoff sim of the thresholds bench on commit 6cd21a1, extracted core). The
+falling trip lies near 12 mV of det - rep, where three spreads that T1 to T3
+hardly see are large. The detector's own offset is 2.09 mV sigma (an
+operating-point deck of the detector and three comparator loads over seeds 1
+to 30 at slow_cold), the comparator and ladder add about 1.35 mV, and the
+kit draws each npn13G2's area with 10% sigma, so 4 against 12 instances
+spread the share of the stage-1 current that reaches c1 in mode 1 by about
+4%.
+
+The first attempt built both cascodes from single-emitter instances, 32 main
+against 64 steering, and set the split to 2:1 (9.5 dB), the least steering
+that keeps the stage-1 cascode within 1.6 V of Vce at -8 dBm. The exit tap
+moved to 4 units, the highest that keeps the exit's rising trip 1 dB under
+T3. The worst sample then lay 0.98 dB from the mismatch-free -33.86 dBm, with
+1.58, 2.16 and 1.59 dB of exit margin and 1.51 V of Vce at slow_cold (signoff
+sim of the thresholds and strong benches on commit 1191215). Each sample's
+exit followed its own det - rep without signal by about 0.2 dB per mV, and
+the three samples whose offset lay between -4.8 and -6.6 mV gave the three
+highest exits.
+
+The second attempt enlarged the detector's clamp and follower and their
+replicas from 8 to 18 um2 at the same W/L. The same operating-point deck gave
+1.44 mV sigma against 2.09 mV, with 66 fF on c1 against 39 fF at slow_cold.
+The coupling cap grew from 216 to 294 fF, so node a keeps 0.80 of the c1
+swing against 0.84, and XMS6 grew from 4u to 7u to hold det near 80 mV
+without signal, which the comparator tails need at 1.08 V. The worst sample
+then lies 0.81 dB from the mismatch-free -33.92 dBm (exit sigma 0.40 dB), and
+T1 to T3 stay within 0.41, 0.46 and 0.40 dB (signoff sim of the thresholds
+bench on commit 64f0c9b). The strong bench gives 1.41, 1.76 and 1.43 dB of
+exit margin and 1.38, 1.55 and 1.23 V of Vce at typical, slow_cold and
+fast_hot, since the larger c1 load raised the gain to c1 by about 0.8 dB.
+
+The exit's fall at 100 dB/us lags the detector's release. With a
+10 dB/us fall the mismatch-free exit lies at -29.79 dBm against -33.92 dBm,
+and samples 1 to 3 deviate by -0.18, +0.03 and -0.20 dB against -0.21,
++0.12 and -0.12 dB on the 100 dB/us fall, within 0.1 dB of each other
+(`THRESHOLDS_FALL_DB_US=10 signoff sim signoff/sniffhold.toml thresholds
+--corner slow_cold --samples 3` on commit 64f0c9b). The sign-off keeps the
+faster fall.
+
+The mode-1 run doubles the cost of a sample, from about 92 s to 158 to 299 s
+of CPU time.
+
+The model fault had written tap1's segment ten times too short. With the
+4-unit segment under tap1 that leaves tap1 at about 47 mV, and the model's
+swing at c1 at T1 fell only to 92.6 mV, above the row's 90 mV, so the fault
+was not caught (.ci/run of commit 64f0c9b). The fault now slips the decimal
+point of the ladder's top segment, which takes every tap to about a sixth,
+and the model bench at typical with it applied gives 50.3 mV (signoff sim on
+a patched copy of commit 64f0c9b).
+
+In `make crossings` on the same commit the sparam run at fast_hot_low found
+no operating point in mode 3 under KLU, as flash at fast_wcs did in note
+7.9. A copy of its deck with Sparse 1.3 ran all four modes and gave mode-4
+S21 of 17.86 dB, S11 of -14.7 dB and K of 291.
+
+7.19 Two-cycle stay in the agc post
+-----------------------------------
+
+With the exit of note 7.18 the agc run at slow_cold stepped to mode 3 at
+-29.1 dBm and to mode 2 two clock cycles later, and the post counted the
+checkpoint "ramp holds modes 3 and 2 two cycles each" as missed (.ci/run of
+commit 64f0c9b). Mode 3 had lasted 49.993 ns against the 50 ns of two
+cycles, because MODE's two bits change through different output delays, so
+a stay of N cycles measures N cycles give or take a few ps. The post now
+counts a stay in whole cycles, with a tenth of a cycle allowed for that
+skew, and applied to the same waveform it misses no checkpoint. The T1 to
+T2 steps on the agc's 44 dB/us ramp lie 2.2 dB of ramp level apart at
+slow_cold against 3.3 dB before the split and the larger detector (T1 to T2
+on the thresholds ramp 2.92 dB against 3.54 dB), which puts mode 3's stay at
+two cycles. A stay of two cycles meets the checkpoint, but with no cycle to
+spare.
 

@@ -212,7 +212,7 @@ extracted core.
    * - D1
      - critical
      - The modes act on stage 2 alone, so c1 carries the whole strong input. At -8 dBm in mode 1 c1 swung from 0.45 to 3.08 V, the detector's node a reached 1.96 V across sg13_lv devices, and at fast_hot every transient stopped in the stage-1 cascode near -13.6 dBm.
-     - A steering cascode of twelve npn13G2 Nx=8 devices from q1c to VCC, on in mode 1 alone, takes three quarters of the stage-1 signal current (3:1, 12 dB less at c1).
+     - A steering cascode from q1c to VCC, on in mode 1 alone, takes part of the stage-1 signal current, 2:1 of single-emitter instances since D9 (9.5 dB less at c1).
      - strong (strong_gain, strong_lv_voltage, strong_vce, strong_soa) and agc at every corner
      - Fixed for mode 1. At -8 dBm mode 1 gives -4.6, -4.9 and -5.1 dB at typical, slow_cold and fast_hot, the largest npn13G2 Vce is 1.26 V with no SOA warning, and the agc run completes at every corner with 0 of 15 checkpoints missed (CI rehearsal of commit eb58cd9). The largest sg13_lv voltage is 1.3211 V at fast_hot against 1.32 V, where VDD equals the limit and RF ripple on rail-held control lines exceeds it; it is recorded as out of reach after three attempts (design notes 7.6, signoff/pending). In mode 4 before the loop acts the detector still passes 1.32 V near -14 dBm (doc/burst.rst, signoff/pending).
    * - D2
@@ -224,7 +224,7 @@ extracted core.
    * - D3
      - major
      - Anything that lowers c1 in mode 1 lowers what the detector reads, so a sustained input above T3 would leave mode 1 and come back, a cycle of about 1.6 us.
-     - Comparator 3 takes an exit tap at 2/60 of VREF in mode 1, switched by the decoder in ref_ladder. The controller's rules are unchanged.
+     - Comparator 3 takes an exit tap in mode 1 (4/60 of VREF since D9), switched by the decoder in ref_ladder. The controller's rules are unchanged.
      - strong (exit_margin) at every corner. The logic bench belongs to the next step.
      - Fixed. The exit's rising trip lies 2.64, 3.14 and 2.49 dB below T3 at typical, slow_cold and fast_hot (CI rehearsal of commit eb58cd9), and the falling trip at which the loop leaves lies lower by the hysteresis (design notes 7.3).
    * - D4
@@ -257,4 +257,9 @@ extracted core.
      - Every crossing run starts ngspice with option noopiter from crossings/crossings.toml, so its operating point is found by gmin stepping without the first plain Newton solve that sent an HBT temperature to NaN.
      - make crossings (doc/crossings.rst)
      - Fixed for the case found. All 20 crossing runs of the first redrawn core gave figures (make crossings on commit 8b873a5). With the stage-2 dividers, the detector limiter and KLU, 19 of 20 do (make crossings on commit 16b6aba); flash at fast_wcs failed its operating point under KLU, and a copy of its deck with Sparse 1.3 gave 0 order errors (design notes 7.9). Power misses 16 mW only at fast_cold and fast_wcs, where VCC is 1.65 V and the row does not apply (doc/crossings.rst).
-
+   * - D9
+     - major
+     - The mode-1 exit spread 2.5 dB over 30 samples at slow_cold.
+     - 2:1 split of single-emitter cascodes, 4/60 exit tap, 18 um2 detector clamp and follower.
+     - thresholds (exit_mismatch)
+     - Fixed, worst 0.81 dB (design notes 7.18).

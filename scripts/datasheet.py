@@ -442,8 +442,10 @@ slow_cold, on a 100 dB/us ramp from -33 dBm, is given in the following table
 against the mismatch-free run of the same ramp (thresholds bench). The
 mode-1 exit is the level at which comparator 3 falls in mode 1, from a run of
 each sample held in mode 1 3 dB under its own T3 and then falling at
-100 dB/us. The detector's release lags that fall, so the exit lies some dB
-below the level at which a held input leaves mode 1.
+100 dB/us. The detector's release lags that fall, so the exit lies lower
+than on a slow fall. On a 10 dB/us fall the mismatch-free exit at slow_cold
+is -29.8 dBm, and three samples deviate within 0.1 dB of their deviations
+on the 100 dB/us fall (design notes 7.18).
 
 {mismatch}
 
@@ -515,6 +517,12 @@ following items were open:
 - the run time of the whole sign-off on the slowest host of its kind
 - the budgets of the detector and comparator offsets, the detector's lag and
   the mirror's compliance, which no row judges
+- the falling trips of comparators 1 and 2 in mode 4, which no bench takes
+  over the mismatch samples
+- the mode-1 exit on a slow fall, 3.7 dB under the model's static T3 at
+  slow_cold against the 1 to 3 dB planned, and mode 3's stay of two clock
+  cycles on the agc ramp at slow_cold, the least that the function row
+  accepts
 """
 
 

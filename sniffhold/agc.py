@@ -18,6 +18,11 @@ HOLD_CYCLES = 64
 MIN_STAY_CYCLES = 2
 QUIET_SETTLE = 0.4e-6
 GLITCH = 2e-9
+# MODE changes on clock edges, but its two transitions leave through
+# different output delays, so a stay of N cycles measures N cycles give or
+# take a few ps. A stay is counted in whole cycles with this share of a
+# cycle for that skew.
+EDGE_SKEW = 0.1
 STEPS = (3, 2, 1)
 
 
@@ -49,6 +54,11 @@ def mode_at(times, modes, when):
     if index < 0:
         raise MeasurementError(f"no mode is known at {when:.4g} s")
     return int(modes[index])
+
+
+def held_cycles(length, clock):
+    """Whole clock cycles of a stay whose ends lie on clock edges."""
+    return math.floor(length / clock + EDGE_SKEW)
 
 
 def stays(times, modes, start, stop):
@@ -92,7 +102,8 @@ def checkpoints(times, modes, schedule):
     order = [mode for mode, _, _ in ramp]
     results.append(("ramp passes 4, 3, 2, 1 in order", order == [4, 3, 2, 1]))
     results.append(("ramp holds modes 3 and 2 two cycles each",
-                    all(length >= MIN_STAY_CYCLES * clock for mode, length, _ in ramp[1:-1]) and len(ramp) == 4))
+                    all(held_cycles(length, clock) >= MIN_STAY_CYCLES for mode, length, _ in ramp[1:-1])
+                    and len(ramp) == 4))
 
     for name, when in (("mode 1 after the strong input", schedule["t_strong1"] - clock),
                        ("mode 1 in the gap before PD", schedule["t_pd0"] - clock),

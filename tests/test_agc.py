@@ -200,3 +200,11 @@ def test_a_mode_held_for_a_cycle_is_kept(schedule):
     changes.insert(4, (changes[3][0] + 10e-9, 2))
     changes.insert(5, (changes[3][0] + 10e-9 + CLOCK, 1))
     assert errors_for(schedule, changes)[0] >= 1
+
+
+def test_stay_counts_whole_cycles():
+    clock = 25e-9
+    assert agc.held_cycles(2 * clock - 7e-12, clock) == 2
+    assert agc.held_cycles(2 * clock + 7e-12, clock) == 2
+    assert agc.held_cycles(clock + 7e-12, clock) == 1
+    assert agc.held_cycles(3 * clock - 7e-12, clock) == 3

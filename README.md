@@ -18,41 +18,47 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the sign-off run of commit 4149da4 (`signoff run signoff/sniffhold.toml` on this machine; `signoff run signoff/lna_core.toml` of commit e0ac786 for the core row), unless a row says otherwise. An earlier sign-off run of commit e0ac786, before the model ramp's 5 ps step, gave the same figure for every row but the model's. Since commit 4149da4 only documents, the pending list and the datasheet text changed. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
+The figures below come from the sign-off runs in `.ci/run` of commit 64f0c9b on this machine (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml`), unless a row says otherwise. Since that commit the agc post counts a mode's stay in whole clock cycles, the model fault moved to the ladder's top segment, and documents and records changed (design notes 7.18 and 7.19). lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -6.6, 10.8, 14.3, 18.7 | -3.8, 13.2, 16.7, 21.0 | -8.9, 8.8, 12.4, 16.7 | sparam, extracted core |
-| Gain span, least step (dB) | at least 9, 2 | 25.2, 3.50 | 24.8, 3.47 | 25.6, 3.52 | sparam, extracted core |
-| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 228 | 181 | 266 | sparam, extracted core |
-| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -16.3 | -17.1 | -16.3 | sparam, extracted core |
-| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -22.6 | -17.1 | -22.7 | sparam, extracted core |
+| S21 at 5.2 GHz, modes 1 to 4 (dB) | mode 4 at least 16 | -2.9, 12.5, 16.0, 20.3 | -0.1, 15.2, 18.6, 23.0 | -5.3, 10.3, 13.8, 18.2 | sparam, extracted core |
+| Gain span, least step (dB) | at least 9, 2 | 23.2, 3.50 | 23.0, 3.47 | 23.4, 3.53 | sparam, extracted core |
+| Rollett K, 0.5 to 15 GHz, four modes | above 1 | 249 | 198 | 293 | sparam, extracted core |
+| S11, 5.1 to 5.3 GHz, four modes (dB) | below -10 (stretch) | -15.6 | -15.9 | -15.9 | sparam, extracted core |
+| S22, 5.1 to 5.3 GHz, four modes (dB) | at most -10 (project row) | -22.5 | -16.9 | -22.8 | sparam, extracted core |
 | Least Vce of Q1, stage-2 units and cascodes, mode 4 (V) | at least 0.40 (project row) | 0.642 | 0.414 | 0.698 | sparam, extracted core |
-| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.97 | 1.56 | 2.32 | noise, extracted core |
-| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 22.3 | 25.1 | 19.8 | core (`signoff run signoff/lna_core.toml`), extracted core |
-| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.5 | 80.0 | 65.6 | wakeup, extracted core |
-| det - rep at the end of blanking, worst stored mode (mV) | | 0.92 | 0.74 | 0.78 | wakeup, extracted core |
-| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | 0 of 15 | agc, extracted core |
-| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -25.8, -22.4, -18.0 | -29.1, -25.8, -21.3 | -23.5, -20.2, -15.8 | agc, extracted core |
+| NF at maximum gain, 5.1 to 5.3 GHz (dB) | at most 4.5 | 1.91 | 1.52 | 2.24 | noise, extracted core |
+| Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 23.6 | 26.5 | 20.9 | core (`signoff run signoff/lna_core.toml`), extracted core |
+| Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.5 | 79.7 | 65.7 | wakeup, extracted core |
+| det - rep at the end of blanking, worst stored mode (mV) | | 1.04 | 0.81 | 1.10 | wakeup, extracted core |
+| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 (see below) | 0 of 15 | agc, extracted core |
+| Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -26.9, -23.5, -20.2 | -29.1, -26.9, -22.4 | -24.6, -21.3, -16.9 | agc, extracted core |
 | Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
-| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -28.0, -24.4, -20.2 | -30.4, -27.0, -22.7 | -25.5, -22.0, -17.9 | flash, extracted core |
-| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -6.9, -7.9, 10.8 | -4.9, -6.5, 13.2 | -8.7, -9.0, 8.8 | strong, extracted core |
-| T3 and mode-1 exit on 100 dB/us rising ramps (dBm of ramp level), margin (dB) | margin at least 1 (project row) | -19.3, -22.0, 2.74 | -21.9, -25.1, 3.19 | -16.9, -19.6, 2.70 | strong, extracted core |
-| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.207 | 1.110 | 1.3208, out of reach (design notes 7.6) | strong, extracted core |
-| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.178, 0 | 1.329, 0 | 1.173, 0 | strong, extracted core |
-| Largest abrupt burst in mode 4 that runs for 150 ns (dBm), largest within every device rating | | 0, -15 | 0, below -16 | -11, below -16 | `make burst` on commit 0444c9e, doc/burst.rst, extracted core |
-| Input P1dB, modes 4, 3, 2, 1 (dBm) | above each mode's entry level (goal) | -23.6, -23.7, -23.9, -12.0 | -25.8, -25.9, -26.1, -16.7 | -21.1, -21.2, -21.5, above 0 | `make linearity` on commit 74b0f3a, doc/linearity.rst, extracted core; every mode meets its goal |
+| Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -29.0, -25.5, -21.4 | -30.8, -28.1, -24.0 | -26.5, -23.0, -18.9 | flash, extracted core |
+| Mode 1 gain at -14 and -8 dBm, mode 2 small-signal gain (dB) | mode 2 less mode 1 at least 2 (project row) | -4.1, -5.3, 12.5 | -2.4, -5.0, 15.2 | -5.7, -6.3, 10.3 | strong, extracted core |
+| T3 in mode 2 and comparator 3's rising trip on the exit tap in mode 1, on 100 dB/us rising ramps (dBm) | | -20.5, -21.9 | -22.7, -24.5 | -17.9, -19.3 | strong, extracted core |
+| Rising exit trip below T3 (dB, at least 1) | at least 1 (project row) | 1.41 | 1.76 | 1.43 | strong, extracted core |
+| Mode-1 exit, the level at which comparator 3 falls in mode 1 on a 100 dB/us fall, mismatch-free (dBm), worst deviation of 30 samples (dB) | deviation at most 1 (project row) | | -33.92, 0.81 | | thresholds, extracted core |
+| Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.206 | 1.198 | 1.3216, out of reach (design notes 7.6) | strong, extracted core |
+| Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.379, 0 | 1.552, 0 | 1.233, 0 | strong, extracted core |
+| Largest abrupt burst in mode 4 that runs for 150 ns (dBm), largest within every device rating | | 0, -15 | 0, below -16 | -11, below -16 | `make burst` on commit 0444c9e, before the 2:1 split and the larger detector, doc/burst.rst, extracted core |
+| Input P1dB, modes 4, 3, 2, 1 (dBm) | above each mode's entry level (goal) | -23.6, -23.7, -23.9, -12.0 | -25.8, -25.9, -26.1, -16.7 | -21.1, -21.2, -21.5, above 0 | `make linearity` on commit 74b0f3a, before the 2:1 split and the larger detector, doc/linearity.rst, extracted core |
 | Active power, mode 4 (mW) | at most 16 | 14.51 | | | power, extracted core |
-| Power-down current (uA) | below 10 (stretch) | | | 7.39 | pdcurrent, extracted core |
-| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.48, 0.57, 0.46 | | thresholds, extracted core |
+| Power-down current (uA) | below 10 (stretch) | | | 7.45 | pdcurrent, extracted core |
+| Threshold deviation T1, T2, T3, worst of 30 samples on a 100 dB/us ramp (dB) | at most 1 | | 0.41, 0.46, 0.40 | | thresholds, extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
-| First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -28.70, -28.70, 0.004 | -31.39, -31.65, 0.26 | -26.59, -26.60, 0.004 | model, extracted core and envelope model |
-| Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 118.2 | 109.7 | 124.8 | model, extracted core |
+| First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -29.90, -29.90, 0.004 | -32.99, -33.00, 0.005 | -27.25, -27.50, 0.25 | model, extracted core and envelope model |
+| Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 124.9 | 114.5 | 133.9 | model, extracted core |
 | Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
 
-The planted faults are caught in that run: the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault, a ladder segment written ten times too short, fails the T1-swing row, so all three faults of the macro are caught. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+The loop leaves mode 1 only when comparator 3 falls below the exit tap less its hysteresis (det - rep of 41.0 mV rising and 32.1 mV falling at typical in the model's block runs), so a falling input keeps mode 1 several dB below these rising trips. The mode-1 exit is taken from a run of each sample held in mode 1 3 dB under its own T3 and then falling at 100 dB/us. The detector's release lags that fall by about 4 dB: on a 10 dB/us fall the mismatch-free exit at slow_cold is -29.8 dBm, and three samples deviate within 0.1 dB of their deviations on the fast fall (design notes 7.18).
 
-The drawn core measures 491 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
+In that run the agc post at slow_cold counted one missed checkpoint: mode 3 stayed two clock cycles on the ramp, measured as 49.993 ns against 50 ns because MODE's two transitions leave through different output delays. The post now counts a stay in whole cycles, and applied to the same waveform it gives 0 of 15 (design notes 7.19).
+
+In that run the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault of that commit, tap1's ladder segment written ten times too short, left the model's swing at c1 at T1 at 92.6 mV, above the row's 90 mV, and was not caught. The model fault now slips the decimal point of the ladder's top segment, and a model-bench run at typical with it applied gives 50.3 mV, which the T1-swing row fails (`signoff sim` of the model bench on a patched copy of commit 64f0c9b). The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+
+The drawn core measures 562 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
 ![lna_core layout](doc/plots/lna_core_layout.png)
 
