@@ -56,6 +56,18 @@ MINUTES = 25 * max(1.0, (RAMP["t_end"] - RAMP["t_start"]) / 145e-9)
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+# source, load and the comparators' next stage, alike in both decks
+MACRO = """\
+vacin  emf    emfac  dc 0 ac 1
+rsrc   emfac  rfin   50
+rload  rfout  0      50
+
+xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 flash2  sniffhold_analog
+xnext0 next0 flash0 vdd 0  sg13g2_buf_1
+xnext1 next1 flash1 vdd 0  sg13g2_buf_1
+xnext2 next2 flash2 vdd 0  sg13g2_buf_1
+"""
+
 DECK = """\
 * thresholds {label}
 .include "{header}"
@@ -72,15 +84,7 @@ xleg2  leg_en2 vdd  vdd 0  sg13g2_buf_1
 * no signal, the ramp's first level, then the ramp, linear in dBm
 brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, time-{t_start})
 +                    / ({t_stop}-{t_start})) / 20) * sin(6.283185307 * {f_rf} * time)
-vacin  emf    emfac  dc 0 ac 1
-rsrc   emfac  rfin   50
-rload  rfout  0      50
-
-xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 flash2  sniffhold_analog
-xnext0 next0 flash0 vdd 0  sg13g2_buf_1
-xnext1 next1 flash1 vdd 0  sg13g2_buf_1
-xnext2 next2 flash2 vdd 0  sg13g2_buf_1
-
+""" + MACRO + """
 * the RF ramp is costly, so the transient takes ngspice's default reltol; both
 * runs of a sample share its numerical error
 .option reltol=1e-3
@@ -123,15 +127,7 @@ xleg2  leg_en2 0    vdd 0  sg13g2_buf_1
 * no signal, then a level held under T3, then falling, linear in dBm
 blevel level  0  v = max({p_floor}, {p_hold} - {fall} * 1e6 * max(0, time - {t_fall}))
 brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, v(level) / 20) * sin(6.283185307 * {f_rf} * time)
-vacin  emf    emfac  dc 0 ac 1
-rsrc   emfac  rfin   50
-rload  rfout  0      50
-
-xdut   rfin rfout vcc vdd 0 ibias vref pd leg_en0 leg_en1 leg_en2 flash0 flash1 flash2  sniffhold_analog
-xnext0 next0 flash0 vdd 0  sg13g2_buf_1
-xnext1 next1 flash1 vdd 0  sg13g2_buf_1
-xnext2 next2 flash2 vdd 0  sg13g2_buf_1
-
+""" + MACRO + """
 .option reltol=1e-3
 
 .control
