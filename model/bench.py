@@ -13,7 +13,7 @@ import numpy
 from sniffhold.waves import MeasurementError, SUPPLIES, read_table, run_folder, setting
 
 from . import blocks
-from .envelope import EMF_0DBM, Loop, first_step, simulate
+from .envelope import COMPARATORS, EMF_0DBM, Controller, Loop, first_step, simulate
 
 RTL = Path("rtl/gain_controller.sv")
 CONTROLLER_VVP = Path("build/rtl/gain_controller_gates.vvp")
@@ -22,14 +22,18 @@ PARAMETERS = "model_parameters.json"
 # ---------------------------------------------------------------------------
 # Transistor ramp
 # ---------------------------------------------------------------------------
-# Clock, reset and RF as in the agc bench. The RF starts once blanking has
-# ended and holds its first level while the detector settles, since its
-# start lifts rep for some 40 ns.
+# Clock and RF as in the agc bench, with reset released early: the ramp's
+# 5 ps step costs as much with no RF as with it, so the RF starts while the
+# controller is still blanking, holds its first level while the detector
+# settles (its start lifts rep for some 40 ns), and ramps so that comparator
+# 1 trips several cycles after blanking has ended. The bench checks that
+# order on both runs, so that the step is set by the level and not by the
+# end of blanking.
 CLOCK_PERIOD = 25e-9
 CLOCK_FIRST_EDGE = 5.1e-9       # 5 ns delay and half the 100 ps rise, then the input buffer
-RESET_RELEASE = 110.1e-9
-RF_ON = 340e-9
-RAMP_START = 420e-9
+RESET_RELEASE = 10.1e-9
+RF_ON = 40e-9
+RAMP_START = 120e-9
 RAMP_RATE = 10.0                # dB/us
 BELOW_T1 = 2.0                  # dB, start of the ramp under the model's static T1
 BEYOND_T1 = 4.0                 # dB, end of the run over it if no step comes first
@@ -49,7 +53,7 @@ RAMP = """\
 """ + SUPPLIES + """
 vclk   clks   0  pulse(0 {{vdd}} 5n 100p 100p 12.4n 25n)
 rclk   clks   clk    100
-vrst   rsts   0  pwl(0 0 110n 0 110.2n {{vdd}})
+vrst   rsts   0  pwl(0 0 {reset_at} 0 {reset_done} {{vdd}})
 rrst   rsts   rst_n  100
 rpd    pd     0      100
 
@@ -79,6 +83,8 @@ set xtrtol=7
 stop when v(watch) > 0.5
 tran 5p {t_end} 0 5p
 rusage all
+* a controller edge can cut the step to 1e-17 s, finer than ten printed digits
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(mode0) v(mode1) v(xdut.flash0) v(xdut.xana.vdet) v(xdut.xana.vrep)
@@ -111,15 +117,54 @@ def cosim_netlist(folder, root):
 
 
 def transistor_step(folder, header, netlist, root, vdd, p_start):
-    """Input level of the first mode step of the whole macro on the ramp."""
+    """(time, level) of the whole macro's first mode step on the ramp, comparator 1's first rise and the CPU time."""
     t_end = ramp_end()
     deck = RAMP.format(header=header, netlist=netlist, root=root, controller=cosim_netlist(folder, root),
                        p_start=f"{p_start:.4f}", p_end=f"{p_start + BELOW_T1 + BEYOND_T1:.4f}",
                        ramp_start=f"{RAMP_START:.6g}", rf_on=f"{RF_ON:.6g}", rf_edge=f"{RF_ON + 2e-9:.6g}",
+                       reset_at=f"{RESET_RELEASE - 0.1e-9:.6g}", reset_done=f"{RESET_RELEASE + 0.1e-9:.6g}",
                        t_end=f"{t_end:.6g}", emf0=EMF_0DBM, f_rf=blocks.F_RF)
-    log = blocks.ngspice(folder, "ramp", deck, minutes=20)
-    table = read_table(folder / "ramp.dat", ["v(mode0)", "v(mode1)"])
-    return step_from_table(table["time"], table["v(mode0)"], table["v(mode1)"], vdd, p_start), run_cost(log)
+    log = blocks.ngspice(folder, "ramp", deck)
+    table = read_table(folder / "ramp.dat", ["v(mode0)", "v(mode1)", "v(xdut.flash0)"])
+    step = step_from_table(table["time"], table["v(mode0)"], table["v(mode1)"], vdd, p_start)
+    return step, first_rise(table["time"], table["v(xdut.flash0)"], vdd / 2, RF_ON), run_cost(log)
+
+
+def first_rise(time, volts, threshold, start):
+    """Time at which volts first rises through threshold after start, interpolated."""
+    time, volts = numpy.asarray(time, dtype=float), numpy.asarray(volts, dtype=float)
+    up = numpy.flatnonzero((time[1:] > start) & (volts[1:] >= threshold) & (volts[:-1] < threshold))
+    if not up.size:
+        raise MeasurementError(f"comparator 1 never trips after {start * 1e9:.1f} ns")
+    index = up[0]
+    share = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def blanking_end(rules, reset_release=RESET_RELEASE):
+    """The rising clock edge at which the controller's blanking count runs out after reset."""
+    controller = Controller(rules["blank_cycles"], rules["hold_cycles"])
+    period, rise = rules["period_s"], rules["first_edge_s"]
+    fall = rise + period / 2
+    for _ in range(4 * (rules["blank_cycles"] + 4)):
+        if fall < rise:
+            controller.falling_edge(False, fall >= reset_release)
+            fall += period
+            continue
+        if rise >= reset_release:
+            controller.rising_edge((False,) * COMPARATORS)
+            if controller.reset_sync and controller.blank == 0:
+                return rise
+        rise += period
+    raise MeasurementError("the controller never leaves blanking")
+
+
+def after_blanking(label, rise, end):
+    """Comparator 1 must trip after blanking has ended, so that the level sets the step."""
+    if not rise > end:
+        raise MeasurementError(f"comparator 1 trips at {rise * 1e9:.1f} ns in the {label} run, before blanking "
+                               f"ends at {end * 1e9:.1f} ns, so the first step would follow blanking")
+    return rise
 
 
 def step_from_table(time, mode0, mode1, vdd, p_start):
@@ -161,13 +206,13 @@ def controller_rules(path=RTL):
 
 
 def model_step(loop, p_start):
-    """(time, level) of the model's first step on the transistor ramp."""
+    """(time, level) of the model's first step on the transistor ramp, and comparator 1's first rise."""
     time = numpy.arange(0.0, ramp_end(), MODEL_STEP)
-    modes, _, _ = simulate(loop, time, ramp_level(time, p_start), RESET_RELEASE)
+    modes, _, flash = simulate(loop, time, ramp_level(time, p_start), RESET_RELEASE)
     when, before, after = first_step(time, modes, RF_ON)
     if (before, after) != (4, 3):
         raise MeasurementError(f"the model's first step goes from mode {before} to {after}")
-    return when, float(ramp_level(when, p_start))
+    return (when, float(ramp_level(when, p_start))), first_rise(time, flash[:, 0].astype(float), 0.5, RF_ON)
 
 
 def main():
@@ -206,8 +251,11 @@ def main():
 
         # both ramps
         p_start = round(t1_dbm - BELOW_T1, 1)
-        model_when, model_dbm = model_step(loop, p_start)
-        (tran_when, tran_dbm), seconds = transistor_step(folder, header, netlist, root, vdd, p_start)
+        end = blanking_end(parameters["controller"])
+        (model_when, model_dbm), model_rise = model_step(loop, p_start)
+        after_blanking("model", model_rise, end)
+        (tran_when, tran_dbm), tran_rise, seconds = transistor_step(folder, header, netlist, root, vdd, p_start)
+        after_blanking("transistor", tran_rise, end)
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -231,6 +279,9 @@ def main():
     print(f"vdet_t1_mv = {(loop.trips[0]['rise_v'] - loop.output[0]) * 1e3:.2f}")
     print(f"ramp_start_dbm = {p_start:.1f}")
     print(f"ramp_db_per_us = {RAMP_RATE:g}")
+    print(f"blanking_end_ns = {end * 1e9:.2f}")
+    print(f"cmp1_first_rise_ns_tran = {tran_rise * 1e9:.2f}")
+    print(f"cmp1_first_rise_ns_model = {model_rise * 1e9:.2f}")
     print(f"first_step_ns_tran = {tran_when * 1e9:.2f}")
     print(f"first_step_ns_model = {model_when * 1e9:.2f}")
     print(f"first_step_dbm_tran = {tran_dbm:.3f}")

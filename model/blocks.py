@@ -13,7 +13,6 @@ from sniffhold.waves import FIXED_MODE, MeasurementError, SUPPLIES, ran_to, read
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
 MODE_PINS = {1: (0, 0, 0), 2: (1, 0, 0), 3: (0, 1, 0), 4: (0, 0, 1)}
-MINUTES = 10
 
 # ---------------------------------------------------------------------------
 # Schedules
@@ -216,14 +215,12 @@ def ramp_schedule(rate):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def ngspice(folder, label, deck, minutes=MINUTES):
+def ngspice(folder, label, deck):
+    """Run one deck in batch mode; signoff's time-out for the bench bounds the whole command."""
     path = Path(folder) / f"{label}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"the {label} run took more than {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     (Path(folder) / f"{label}.log").write_text(log)
     if done.returncode:

@@ -232,7 +232,8 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
             "The envelope model of the gain loop (model/) takes its parameters from block runs at each corner",
             "and predicts the input level of the first mode step on the model bench's own 10 dB/us ramp. The",
             f"following table gives it against the transistors on that ramp ({model_label}). The swing at c1",
-            "at which comparator 1 trips comes from the model's block runs.",
+            "at which comparator 1 trips comes from the model's block runs, and comparator 1's trip from the",
+            "trips bench, which makes the model's two comparator block runs alone.",
             "",
             table(["Figure", "Limit", *CORNERS], model_rows),
             "",
@@ -273,6 +274,8 @@ def model_table(run):
         ["Swing at c1 at T1 (mV)", "at least 90 at typical", *[fixed(run.value("model", c, "c1_t1_mv"), 1)
                                                                for c in CORNERS]],
         ["det - rep at T1 (mV)", "", *[fixed(run.value("model", c, "vdet_t1_mv"), 1) for c in CORNERS]],
+        ["Comparator 1's rising trip, det - rep, trips bench (mV)", "72 to 88",
+         *[fixed(run.value("trips", c, "cmp1_rise_mv"), 1) for c in CORNERS]],
     ]
     return rows
 

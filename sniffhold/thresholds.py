@@ -50,8 +50,6 @@ FALL_DB_PER_US = float(os.environ.get("THRESHOLDS_FALL_DB_US", "100"))
 RAMP = ramp_schedule(RATE_DB_PER_US, START_DBM)
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
-# time bound of one ngspice run, longer for a slower ramp
-MINUTES = 25 * max(1.0, (RAMP["t_end"] - RAMP["t_start"]) / 145e-9)
 
 # ---------------------------------------------------------------------------
 # Deck
@@ -215,7 +213,7 @@ def ngspice(folder, label, deck):
     (folder / f"{label}.sp").write_text(deck)
     with open(folder / f"{label}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{label}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, timeout=MINUTES * 60)
+                              stdin=subprocess.DEVNULL)
     text = (folder / f"{label}.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
         raise MeasurementError(f"ngspice failed in the {label} run; see {folder / (label + '.log')}")
@@ -289,7 +287,7 @@ def shared_nominal(folder, header, netlist, root, simulate=simulate):
         (home / "cells.spice").write_text(cells)
         try:
             run = simulate(home, "nominal", plain, home / "cells.spice", root)
-        except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+        except (MeasurementError, OSError) as error:
             record.write_text(json.dumps({"error": str(error)}))
             raise
         record.write_text(json.dumps({"run": run}))
@@ -307,7 +305,7 @@ def main():
         sampled = simulate(folder, "sampled", header, netlist, root)
         nominal, ran_here = shared_nominal(folder, header, netlist, root)
         spread = deviations(sampled[0], nominal[0])
-    except (MeasurementError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, OSError, KeyError) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
     names = (("t1", "dev1"), ("t2", "dev2"), ("t3", "dev3"), ("exit", "dev_exit"))

@@ -371,16 +371,39 @@ def test_step_to_the_wrong_mode_or_no_step_fails():
     with pytest.raises(MeasurementError):
         bench.step_from_table(*mode_pins(2e-6), 1.2, -31.0)
     with pytest.raises(MeasurementError):
-        bench.step_from_table(*mode_pins(100e-9), 1.2, -31.0)
+        bench.step_from_table(*mode_pins(bench.RF_ON - 20e-9), 1.2, -31.0)
 
 
 def test_model_step_matches_the_latency():
     loop = envelope.Loop(parameters(attack=1e-12, release=1e-12))
     t1 = level_of(0.1)
-    when, level = bench.model_step(loop, t1 - 3)
+    (when, level), rise = bench.model_step(loop, t1 - 3)
     crossing = bench.RAMP_START + 3 / (bench.RAMP_RATE * 1e6)
+    assert rise == pytest.approx(crossing, abs=2 * STEP)
     assert when == pytest.approx(edges(crossing, 3)[2], abs=2 * STEP)
     assert level == pytest.approx(t1 + (when - crossing) * bench.RAMP_RATE * 1e6, abs=0.01)
+
+
+def test_blanking_ends_on_the_eighth_edge_after_reset():
+    rules = bench.controller_rules(ROOT / "rtl" / "gain_controller.sv")
+    # reset at 10.1 ns: falling edges at 17.6 and 42.6 ns synchronise it, and
+    # the rising edges from 55.1 ns count the eight cycles
+    assert bench.blanking_end(rules, 10.1e-9) == pytest.approx(55.1e-9 + 7 * PERIOD, abs=1e-12)
+    assert bench.blanking_end(rules, 110.1e-9) == pytest.approx(155.1e-9 + 7 * PERIOD, abs=1e-12)
+
+
+def test_a_trip_before_blanking_ends_fails():
+    assert bench.after_blanking("model", 300e-9, 230.1e-9) == 300e-9
+    with pytest.raises(MeasurementError):
+        bench.after_blanking("transistor", 200e-9, 230.1e-9)
+
+
+def test_first_rise_finds_the_edge_and_fails_without_one():
+    time = numpy.linspace(0, 100e-9, 1001)
+    volts = numpy.where(time >= 60e-9, 1.2, 0.0)
+    assert bench.first_rise(time, volts, 0.6, 10e-9) == pytest.approx(60e-9, abs=0.1e-9)
+    with pytest.raises(MeasurementError):
+        bench.first_rise(time, volts, 0.6, 70e-9)
 
 
 def test_bench_without_its_run_folder_fails(tmp_path):
@@ -494,3 +517,17 @@ def test_record_counts_modes_and_time_above_p1db():
     assert 0 < result["burst_share"] < 1
     assert result["changes_per_s"] > 0
     assert 0 <= result["above_p1db_share"] < result["mode_share"][4]
+
+
+# ---------------------------------------------------------------------------
+# Trips bench
+# ---------------------------------------------------------------------------
+def test_trips_bench_without_its_run_folder_fails(tmp_path):
+    code, figures, _ = run_post("model.trips", tmp_path / "absent", ROOT)
+    assert code != 0 and not figures
+
+
+def test_trips_bench_without_a_header_fails(tmp_path):
+    code, figures, _ = run_post("model.trips", tmp_path, ROOT, {"SIGNOFF_HEADER": str(tmp_path / "none.spice"),
+                                                                "SIGNOFF_NETLIST": ""})
+    assert code != 0 and not figures
