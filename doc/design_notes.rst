@@ -1418,3 +1418,61 @@ on the thresholds ramp 2.92 dB against 3.54 dB), which puts mode 3's stay at
 two cycles. A stay of two cycles meets the checkpoint, but with no cycle to
 spare.
 
+7.20 Run time after the 2:1 split
+---------------------------------
+
+The CI run of commit 38d2dec stopped in the model bench at typical: the
+bench bounded its own ramp run at 20 minutes of wall time, and on the CI
+host the ramp, which had taken 976 s of CPU on this host, did not end within
+it. The project's own runs now carry no time bound of their own; signoff's
+bound for each bench job is the only one, and the model bench's is 60
+minutes a corner in place of 30.
+
+On this host the .ci/run of commit 38d2dec took 269.6 core-minutes. Of its
+ngspice time, the thresholds bench took 5536 s, the model bench 4004 s and
+its fault rerun 1286 s, agc 2304 s, strong 749 s, wakeup 690 s, flash 438 s
+and its fault rerun 383 s, power and pdcurrent 250 s. Three changes were
+made.
+
+- The model ramp's 5 ps step costs as much without RF as with it, and the
+  340 ns before the RF started held 46% of the ramp's 146,485 points. Reset
+  is now released at 10 ns, the RF starts at 40 ns and the ramp at 120 ns,
+  so comparator 1 trips long after blanking ends at 230.1 ns; the bench
+  fails if comparator 1 trips before that, on the transistors or in the
+  model, since the step would then follow blanking and not the level.
+  The ramp now holds 86,368 to 91,374 points against 146,485, comparator 1
+  trips at 376 to 381 ns, the steps lie 300 ns earlier at the same levels
+  as before, and the model's first step differs from the transistors' by
+  0.004, 0.005 and 0.254 dB, as before (.ci/run of commit 9b47517).
+- At the controller's edge that ends mode 4 ngspice cut the step to about
+  1e-17 s, finer than the ten digits that wrdata printed, so the time axis
+  repeated; the ramp writes sixteen digits.
+- The model fault reran the whole model bench. The ladder fault is now
+  aimed at a short bench, trips, which makes the model's two comparator
+  block runs alone and prints the comparator trips, parameters of the
+  model. Its row holds comparator 1's rising trip within 10% of the 80 mV
+  tap. It gives 80.6, 82.3 and 77.6 mV at typical, slow_cold and fast_hot, and
+  12.8 to 16.6 mV with the fault, which its row fails; the fault's rerun
+  took 69 s of ngspice time against 1286 s (.ci/run of commit 9b47517).
+
+Starting the thresholds runs' RF at the start of each run, in place of
+after 25 ns without signal, gave the same 24,163 time points for the
+mismatch-free run, since ngspice takes long steps without RF, so it was not
+kept. A timing copy of a thresholds deck at slow_cold with every group of
+parallel npn13G2 merged into Nx=8 instances (176 to 41) cut 60 ns of it from
+23.7 to 16.9 s of analysis, and reltol=2e-3 to 17.7 s; neither is taken,
+since the single-emitter instances carry the exit's mismatch row (note
+7.18) and the looser tolerance would move every threshold.
+
+The .ci/run of commit 9b47517 took 299.1 core-minutes (297.0 user, 2.1
+system) and 52.1 minutes on this host's 8 cores, and every figure that it
+shares with the run of commit 38d2dec is equal. The host ran slower
+during it: the agc runs took 885, 1092 and 860 s against 725, 844 and 734 s, and
+the thresholds bench 7408 s against 5536 s with the same time points, so the
+saving is hidden in the total. Scaled by the agc times, the run would have
+taken about 243 core-minutes on the day of commit 38d2dec. The thresholds
+bench alone takes 123 core-minutes against the 45 budgeted, since each of
+its 31 cases runs about 270 ns of 5.2 GHz RF on transistors in 24,000 time
+points, and the whole macro costs about 1.9 ms of device evaluation for
+every Newton iteration with its 176 npn13G2 and 225 PSP MOS; the budget of
+160 core-minutes on the slowest host is not met (signoff/pending).

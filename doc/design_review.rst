@@ -162,7 +162,7 @@ table, with the state of the circuit that is committed here.
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Open. The sign-off of commit 4149da4 took 143.4 core-minutes on this host with other runs sharing it, after KLU (design notes 7.14) and the model ramp's 5 ps step (design notes 7.17), so 160 on the slowest host is not shown (signoff/pending). Before that, the CI run of commit 7a09904 took 137.3 core-minutes for the whole .ci/run (31.9 minutes on 8 cores), after the agc and wakeup decks restored the trtol that ngspice cuts in a deck with an XSPICE device (design notes 3.9). The agc runs at typical and slow_cold still took 751 and 1018 s against 720 s each, with eight to eleven runs sharing the cores (design notes 3.6, signoff/pending).
+     - Open. The .ci/run of commit 9b47517 took 299.1 core-minutes and 52.1 minutes on this host's 8 cores, about 243 at the host's speed during the run of commit 38d2dec (269.6), after the model ramp was started early and the model fault aimed at the short trips bench (design notes 7.20). The thresholds bench alone takes 123 core-minutes, so 160 on the slowest host is not met (signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
@@ -238,7 +238,7 @@ extracted core.
      - A static model misses the transistors' step by about 4.4 dB, and the agc post printed no step level when a run stopped.
      - The agc post prints the step levels reached, before it fails a stopped run. The dynamic model comes with the model step.
      - agc at every corner, tests/test_agc.py
-     - Fixed. The agc post prints step3_dbm, step2_dbm and step1_dbm. The dynamic envelope model (model/) takes detector attack and release, comparator trips, hysteresis and delay, the synchronisers and the clock from block runs at each corner, and on the model bench's 10 dB/us ramp it steps within 0.004, 0.255 and 0.004 dB of the transistors at typical, slow_cold and fast_hot, now that the transistor ramp takes the 5 ps step of the block runs (signoff sim runs on commit 78e42e1, design notes 7.13 and 7.17). With ngspice's own step the transistors had read the swing at c1 high and stepped 0.50 dB early, and 1.0 to 1.25 dB early after the stage-2 dividers. The model fault is a ladder segment written 4.336u for 43.36u. It leaves model_first_step at 0.50 dB and drops the model's swing at c1 at T1 from 115.9 to 65.6 mV, which the project row model_t1_swing (at least 90 mV at typical) fails (`signoff run --only faults` of a private configuration that holds the model bench, that row and the fault, on commit 1fcf694, which reports the fault caught).
+     - Fixed. The agc post prints step3_dbm, step2_dbm and step1_dbm. The dynamic envelope model (model/) takes detector attack and release, comparator trips, hysteresis and delay, the synchronisers and the clock from block runs at each corner, and on the model bench's 10 dB/us ramp it steps within 0.004, 0.255 and 0.004 dB of the transistors at typical, slow_cold and fast_hot, now that the transistor ramp takes the 5 ps step of the block runs (signoff sim runs on commit 78e42e1, design notes 7.13 and 7.17). With ngspice's own step the transistors had read the swing at c1 high and stepped 0.50 dB early, and 1.0 to 1.25 dB early after the stage-2 dividers. The model fault, the ladder's top segment written 2324.6u for 232.46u, takes comparator 1's trip, which the model takes from its comparator block runs, to 12.8 to 16.6 mV, and the project row model_t1_trip (72 to 88 mV, on the short trips bench) fails (.ci/run of commit 9b47517, design notes 7.20).
    * - D6
      - minor
      - The wakeup burst, the thresholds ramp's end and the flash ramp had been moved away from the strong-input stop.

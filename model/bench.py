@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from sniffhold.waves import MeasurementError, SUPPLIES, read_table, run_folder, setting
+from sniffhold.waves import MeasurementError, SUPPLIES, deck_inputs, read_table, run_folder, setting
 
 from . import blocks
 from .envelope import COMPARATORS, EMF_0DBM, Controller, Loop, first_step, simulate
@@ -220,10 +220,7 @@ def main():
         folder = run_folder()
         root = Path.cwd()
         vdd = setting("SIGNOFF_VDD")
-        header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
-        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not path or not Path(path).is_file():
-                raise MeasurementError(f"{name} does not name a file")
+        header, netlist = deck_inputs()
 
         # block runs
         parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""),

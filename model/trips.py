@@ -6,11 +6,9 @@
 # 4 and past the exit tap in mode 1, at two rates. This bench runs only those
 # two short runs, so a slip in the ladder or the comparators shows in a
 # figure of the model without the model bench's transistor ramp.
-import os
 import sys
-from pathlib import Path
 
-from sniffhold.waves import MeasurementError, run_folder, setting
+from sniffhold.waves import MeasurementError, deck_inputs, run_folder, setting
 
 from . import blocks
 
@@ -21,10 +19,7 @@ def main():
     try:
         folder = run_folder()
         vdd = setting("SIGNOFF_VDD")
-        header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
-        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not path or not Path(path).is_file():
-                raise MeasurementError(f"{name} does not name a file")
+        header, netlist = deck_inputs()
         trips, exit = blocks.comparator_runs(folder, header, netlist, vdd)
     except (MeasurementError, OSError) as error:
         print(f"trips: {error}", file=sys.stderr)

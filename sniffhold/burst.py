@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import devices
 from .strong import EMF_0DBM, F_RF, ngspice
-from .waves import MeasurementError, SUPPLIES, logic_levels, read_table, run_folder, setting
+from .waves import MeasurementError, SUPPLIES, deck_inputs, logic_levels, read_table, run_folder, setting
 
 LEVELS = [float(word) for word in os.environ.get("BURST_LEVELS_DBM", "-20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0").split()]
 T_RESET = 110e-9
@@ -84,10 +84,7 @@ def main():
     try:
         folder = run_folder()
         vdd = setting("SIGNOFF_VDD")
-        header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
-        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not path or not Path(path).is_file():
-                raise MeasurementError(f"{name} does not name a file")
+        header, netlist = deck_inputs()
         if not LEVELS:
             raise MeasurementError("no burst levels")
         root = Path.cwd()

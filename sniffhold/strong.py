@@ -2,7 +2,6 @@
 # strong.py  strong input in fixed modes, exit margin, device voltages
 # ---------------------------------------------------------------------------
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,7 +10,8 @@ from pathlib import Path
 import numpy
 
 from . import devices
-from .waves import FIXED_MODE, MeasurementError, SUPPLIES, ran_to, read_table, run_folder, setting, stopped
+from .waves import (FIXED_MODE, MeasurementError, SUPPLIES, deck_inputs, ran_to, read_table, run_folder, setting,
+                    stopped)
 
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
@@ -172,10 +172,7 @@ def main():
     try:
         folder = run_folder()
         vdd = setting("SIGNOFF_VDD")
-        header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
-        for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not path or not Path(path).is_file():
-                raise MeasurementError(f"{name} does not name a file")
+        header, netlist = deck_inputs()
 
         cells = devices.subcircuits(Path(netlist).read_text() + Path("spice/sniffhold_analog.spice").read_text())
         lv = devices.flatten(cells, ANALOG_TOP, "xdut", TOP_NETS, devices.LV_MOS)

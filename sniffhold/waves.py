@@ -110,6 +110,15 @@ def setting(name):
     return value
 
 
+def deck_inputs():
+    """The corner's model header and the cell netlist that signoff passes to a command bench."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", "")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path or not Path(path).is_file():
+            raise MeasurementError(f"{name} does not name a file")
+    return header, netlist
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder or not Path(folder).is_dir():

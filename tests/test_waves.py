@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sniffhold.waves import MeasurementError, ran_to, stopped
+from sniffhold.waves import MeasurementError, deck_inputs, ran_to, stopped
 
 CASES = Path(__file__).parent / "cases" / "waves"
 
@@ -44,3 +44,17 @@ def test_run_that_ends_early_fails():
 def test_empty_table_fails():
     with pytest.raises(MeasurementError, match="no time point"):
         ran_to(numpy.array([]), 100e-9, "hold")
+
+
+def test_deck_inputs_need_both_files(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(MeasurementError):
+        deck_inputs()
+    netlist.write_text("* cells\n")
+    assert deck_inputs() == (str(header), str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", "")
+    with pytest.raises(MeasurementError):
+        deck_inputs()

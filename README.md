@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the sign-off runs in `.ci/run` of commit 64f0c9b on this machine (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml`), unless a row says otherwise. Since that commit the agc post counts a mode's stay in whole clock cycles, the model fault moved to the ladder's top segment, and documents and records changed (design notes 7.18 and 7.19). lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
+The figures below come from the sign-off runs in `.ci/run` of commit 9b47517 on this machine (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml`), unless a row says otherwise. Every row that the .ci/run of commit 64f0c9b also had gave the same figure in both runs, except the gain-mode sequence at slow_cold, which the agc post of design notes 7.19 corrects. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The figures below come from the sign-off runs in `.ci/run` of commit 64f0c9b on 
 | Core S21 at 5.2 GHz, mode 4 (dB) | at least 16 | 23.6 | 26.5 | 20.9 | core (`signoff run signoff/lna_core.toml`), extracted core |
 | Wake-up, worst of stored modes 4, 1, 2, 3 (ns) | at most 300 | 70.5 | 79.7 | 65.7 | wakeup, extracted core |
 | det - rep at the end of blanking, worst stored mode (mV) | | 1.04 | 0.81 | 1.10 | wakeup, extracted core |
-| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 (see below) | 0 of 15 | agc, extracted core |
+| Gain-mode sequence, checkpoints missed | 0 | 0 of 15 | 0 of 15 | 0 of 15 | agc, extracted core |
 | Mode steps on the 44 dB/us ramp, modes 3, 2, 1 (dBm of ramp level) | | -26.9, -23.5, -20.2 | -29.1, -26.9, -22.4 | -24.6, -21.3, -16.9 | agc, extracted core |
 | Flash trip order, errors | 0 (project row) | 0 | 0 | 0 | flash, extracted core |
 | Flash trips on the 75 dB/us ramp, comparators 1, 2, 3 (dBm of ramp level) | | -29.0, -25.5, -21.4 | -30.8, -28.1, -24.0 | -26.5, -23.0, -18.9 | flash, extracted core |
@@ -50,13 +50,12 @@ The figures below come from the sign-off runs in `.ci/run` of commit 64f0c9b on 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
 | First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -29.90, -29.90, 0.004 | -32.99, -33.00, 0.005 | -27.25, -27.50, 0.25 | model, extracted core and envelope model |
 | Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 124.9 | 114.5 | 133.9 | model, extracted core |
+| Comparator 1's rising trip in det - rep, the model's T1 parameter (mV) | 72 to 88 (project row) | 80.6 | 82.3 | 77.6 | trips, comparator and ladder block runs |
 | Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
 
 The loop leaves mode 1 only when comparator 3 falls below the exit tap less its hysteresis (det - rep of 41.0 mV rising and 32.1 mV falling at typical in the model's block runs), so a falling input keeps mode 1 several dB below these rising trips. The mode-1 exit is taken from a run of each sample held in mode 1 3 dB under its own T3 and then falling at 100 dB/us. The detector's release lags that fall by about 4 dB: on a 10 dB/us fall the mismatch-free exit at slow_cold is -29.8 dBm, and three samples deviate within 0.1 dB of their deviations on the fast fall (design notes 7.18).
 
-In that run the agc post at slow_cold counted one missed checkpoint: mode 3 stayed two clock cycles on the ramp, measured as 49.993 ns against 50 ns because MODE's two transitions leave through different output delays. The post now counts a stay in whole cycles, and applied to the same waveform it gives 0 of 15 (design notes 7.19).
-
-In that run the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault of that commit, tap1's ladder segment written ten times too short, left the model's swing at c1 at T1 at 92.6 mV, above the row's 90 mV, and was not caught. The model fault now slips the decimal point of the ladder's top segment, and a model-bench run at typical with it applied gives 50.3 mV, which the T1-swing row fails (`signoff sim` of the model bench on a patched copy of commit 64f0c9b). The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
+In that run the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault slips the decimal point of the ladder's top segment, which takes every tap to about a sixth, and the trips bench, which makes the model's two comparator block runs alone, then gives comparator 1's trip at 12.8 to 16.6 mV against its row's 72 to 88 mV. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
 The drawn core measures 562 x 128 um. Its layout is shown below (doc/plots/lna_core_layout.png, written by `make layout-plot`). signoff/lna_core.toml holds the core's DRC, LVS, extraction and its gain row, and a planted layout fault that LVS catches.
 
@@ -75,7 +74,7 @@ make setup test    # the controller views and the pytest suite
 
 ## 3 Sign-off
 
-The project is signed off by `signoff`, a command that the project needs and does not contain. `signoff run signoff/sniffhold.toml` runs every bench at the locked corners and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`.
+The project is signed off by `signoff`, a command that the project needs and does not contain. `signoff run signoff/sniffhold.toml` runs every bench at the locked corners and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. The .ci/run of commit 9b47517 took 52.1 minutes on this machine's 8 cores and 299.1 core-minutes, over the 160 core-minutes that it may take on the slowest host (signoff/pending, design notes 7.20).
 
 ## 4 Pins
 
@@ -105,7 +104,7 @@ The sources are arranged as follows.
 | rtl/, synth/ | the SystemVerilog controller and `make rtl`, which builds its kit-cell netlist and gate netlist into build/rtl/ |
 | logic/ | the controller's self-checking logic bench with its reference model, and its reset test |
 | flow/ | the stock OpenROAD flow of the controller (`make flow`) and its constraints |
-| model/ | the envelope model of the gain loop, its model bench and the fading records (`make fading`) |
+| model/ | the envelope model of the gain loop, its model bench, the trips bench of its comparator block runs and the fading records (`make fading`) |
 | benches/ | the ngspice decks of the sign-off benches, and block decks in benches/blocks/ |
 | layout/ | the gdstk script that draws lna_core from the kit's PCells, and `make layout` |
 | crossings/ | the crossing corners of `make crossings` |
