@@ -50,7 +50,7 @@ The figures below come from the sign-off runs in `.ci/run` of commit 9b47517 on 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic and reset, RTL and gate netlist |
 | First mode step on the model bench's 10 dB/us ramp, transistors and model (dBm), difference (dB) | difference at most 1 | -29.90, -29.90, 0.004 | -32.99, -33.00, 0.005 | -27.25, -27.50, 0.25 | model, extracted core and envelope model |
 | Swing at c1 at T1 from the model's block runs (mV) | at least 90 at typical (project row) | 124.9 | 114.5 | 133.9 | model, extracted core |
-| Comparator 1's rising trip in det - rep, the model's T1 parameter (mV) | 72 to 88 (project row) | 80.6 | 82.3 | 77.6 | trips, comparator and ladder block runs |
+| Comparator 1's rising trip in det - rep, the model's T1 parameter (mV) | 72 to 88 (project row) | 80.6 | 82.3 | 77.6 | trips, block runs of the schematic comparator, ladder, detector and bias mirror |
 | Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
 
 The loop leaves mode 1 only when comparator 3 falls below the exit tap less its hysteresis (det - rep of 41.0 mV rising and 32.1 mV falling at typical in the model's block runs), so a falling input keeps mode 1 several dB below these rising trips. The mode-1 exit is taken from a run of each sample held in mode 1 3 dB under its own T3 and then falling at 100 dB/us. The detector's release lags that fall by about 4 dB: on a 10 dB/us fall the mismatch-free exit at slow_cold is -29.8 dBm, and three samples deviate within 0.1 dB of their deviations on the fast fall (design notes 7.18).
