@@ -1476,3 +1476,36 @@ its 31 cases runs about 270 ns of 5.2 GHz RF on transistors in 24,000 time
 points, and the whole macro costs about 1.9 ms of device evaluation for
 every Newton iteration with its 176 npn13G2 and 225 PSP MOS; the budget of
 160 core-minutes on the slowest host is not met (signoff/pending).
+
+7.21 Falling trips in mode 4
+----------------------------
+
+The falling trips of comparators 2 and 1 in mode 4, where the loop asks for
+modes 3 and 4 again, are untrimmed mode thresholds, but no bench took them
+over the mismatch samples. The thresholds bench's mode-4 run now turns its
+level at the time point at which comparator 3 is set: the control section
+stops there, sets a DC source that holds the turning time, and resumes, and
+the level then falls at 100 dB/us until comparator 1 is clear. The rows
+fall1_mismatch and fall2_mismatch hold each falling trip within 1 dB of its
+mismatch-free value, as the exit's row does.
+
+The first run of the deck found no operating point: the first Newton steps
+saw the level's slope in the turning time (1e8 dB per second) and took the
+level to about 1e8, where the RF amplitude overflowed. The amplitude now
+takes the level within the ramp's own bounds, -45 to -14 dBm.
+
+On sample 1 at slow_cold the level turns at -23.15 dBm, 143.7 ns into the
+run, and comparators 2 and 1 fall at -36.27 and -40.06 dBm, 9 and 10 dB
+under their rising trips on the ramp. det - rep follows the falling c1
+swing within about 10 mV, and the comparator's output lags det - rep by
+about 26 ns on both edges (comparator 1 sets at about 150 mV of det - rep on
+the rise and clears at about 46 mV on the fall, against its 80 mV tap), so
+at 100 dB/us each trip lies about 2.6 dB beyond its static level on the
+side of the ramp's motion. Samples 1 and 2 deviate by at most 0.37 and
+0.26 dB on the falling trips, against mismatch-free trips of -39.70 and
+-36.00 dBm (signoff sim of the thresholds bench at slow_cold with two
+samples, extracted core).
+
+The fall lengthens the mode-4 run from about 144 ns to about 313 ns of RF,
+and a sample's two runs took 273 to 288 s of CPU time with 39,160 to
+39,991 time points, against about 24,000 points before.

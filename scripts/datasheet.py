@@ -168,7 +168,7 @@ def spread(samples, trip):
 def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, model_label):
     per_corner = {corner: rf_table(run, lin, corner) for corner in CORNERS}
     samples = run.samples()
-    thresholds = [spread(samples, trip) for trip in ("t1", "t2", "t3", "exit")]
+    thresholds = [spread(samples, trip) for trip in ("t1", "t2", "t3", "fall1", "fall2", "exit")]
     width, height = size
 
     def row3(bench, name, places=1, scale=1.0):
@@ -196,7 +196,9 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
     ])
     mismatch = table(["Threshold", "Mismatch-free trip (dBm)", "Sigma (dB)", "Worst deviation (dB)", "Limit (dB)"],
                      [[name, fixed(nominal, 2), fixed(sigma, 3), fixed(worst, 2), "1"]
-                      for name, (nominal, sigma, worst) in zip(("T1", "T2", "T3", "Mode-1 exit"), thresholds)])
+                      for name, (nominal, sigma, worst) in zip(("T1", "T2", "T3", "Comparator 1 falling in mode 4",
+                                                                "Comparator 2 falling in mode 4", "Mode-1 exit"),
+                                                               thresholds)])
     strong = table(["Figure", "Limit", *CORNERS], [
         ["Mode 2 small-signal gain (dB)", "", *row3("strong", "gain_m2_db", 1)],
         ["Mode 1 gain at -14 dBm (dB)", "", *row3("strong", "gain_m1_14_db", 1)],
@@ -442,7 +444,10 @@ The mode trace of the agc run at typical is plotted below.
 
 The thresholds are untrimmed. Their spread over {count} mismatch samples at
 slow_cold, on a 100 dB/us ramp from -33 dBm, is given in the following table
-against the mismatch-free run of the same ramp (thresholds bench). The
+against the mismatch-free run of the same ramp (thresholds bench). Once
+comparator 3 is set, the same run falls at 100 dB/us in mode 4, and the
+levels at which comparators 2 and 1 fall are those at which the loop asks
+for modes 3 and 4 again. The
 mode-1 exit is the level at which comparator 3 falls in mode 1, from a run of
 each sample held in mode 1 3 dB under its own T3 and then falling at
 100 dB/us. The detector's release lags that fall, so the exit lies lower
@@ -520,8 +525,6 @@ following items were open:
 - the run time of the whole sign-off on the slowest host of its kind
 - the budgets of the detector and comparator offsets, the detector's lag and
   the mirror's compliance, which no row judges
-- the falling trips of comparators 1 and 2 in mode 4, which no bench takes
-  over the mismatch samples
 - the mode-1 exit on a slow fall, 3.7 dB under the model's static T3 at
   slow_cold against the 1 to 3 dB planned, and mode 3's stay of two clock
   cycles on the agc ramp at slow_cold, the least that the function row

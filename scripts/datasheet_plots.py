@@ -133,10 +133,14 @@ def plot_agc(spec, out, label, deck):
 # Threshold spread of the mismatch samples
 # ---------------------------------------------------------------------------
 
+TRIPS = ("t1", "t2", "t3", "fall1", "fall2", "exit")
+TRIP_LABELS = ("T1", "T2", "T3", "C1 fall", "C2 fall", "exit")
+
+
 def sample_levels(folder):
     text = (folder / "command.log").read_text(errors="replace")
     levels = {}
-    for name in [f"{trip}{kind}_dbm" for trip in ("t1", "t2", "t3", "exit") for kind in ("", "_nominal")]:
+    for name in [f"{trip}{kind}_dbm" for trip in TRIPS for kind in ("", "_nominal")]:
         match = re.search(rf"(?m)^{name} = (\S+)$", text)
         if not match:
             raise PlotError(f"{folder / 'command.log'} prints no {name}")
@@ -149,19 +153,19 @@ def plot_thresholds(spec, out, label):
     if not folders:
         raise PlotError(f"{spec / 'thresholds'} holds no samples")
     samples = [sample_levels(folder) for folder in folders]
-    figure, axes = plt.subplots(figsize=(6.0, 3.0))
-    trips = ("t1", "t2", "t3", "exit")
-    for index, (trip, colour) in enumerate(zip(trips, ("tab:green", "tab:orange", "tab:blue", "tab:red")), start=1):
+    figure, axes = plt.subplots(figsize=(6.0, 3.6))
+    colours = ("tab:green", "tab:orange", "tab:blue", "tab:olive", "tab:brown", "tab:red")
+    for index, (trip, colour) in enumerate(zip(TRIPS, colours), start=1):
         deviation = numpy.array([sample[f"{trip}_dbm"] - sample[f"{trip}_nominal_dbm"] for sample in samples])
         axes.plot(deviation, numpy.full(len(deviation), index) + numpy.linspace(-0.2, 0.2, len(deviation)),
                   "o", color=colour, markersize=3)
     axes.axvline(-1, color="k", linewidth=0.8)
     axes.axvline(1, color="k", linewidth=0.8)
-    axes.set_yticks((1, 2, 3, 4))
-    axes.set_yticklabels(("T1", "T2", "T3", "exit"))
+    axes.set_yticks(range(1, len(TRIPS) + 1))
+    axes.set_yticklabels(TRIP_LABELS)
     axes.set_xlim(-1.2, 1.2)
     axes.set_xlabel("deviation from the mismatch-free trip (dB)")
-    axes.set_title(f"Thresholds and mode-1 exit at slow_cold, {len(samples)} mismatch samples, 100 dB/us ramps",
+    axes.set_title(f"Mode thresholds at slow_cold, {len(samples)} mismatch samples, 100 dB/us ramps and falls",
                    fontsize=9)
     axes.grid(alpha=0.3)
     footer(figure, label)

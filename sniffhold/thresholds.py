@@ -16,19 +16,22 @@ import numpy
 from .waves import MeasurementError, SUPPLIES, read_table, run_folder, setting, value_at
 
 FLASH = ("v(flash0)", "v(flash1)", "v(flash2)")
-PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)")
+PROBES = ("v(xdut.c1)", "v(xdut.vdet)", "v(xdut.vrep)", "v(level)")
 
 
-def ramp_schedule(rate_db_per_us, p_start=-33.0):
-    """No signal until t_on, the first level until t_start, then the ramp at this rate; 15 ns more at its end.
+def ramp_schedule(rate_db_per_us, p_start=-33.0, fall_db_per_us=100.0):
+    """No signal until t_on, the first level until t_start, then the ramp at this rate; once comparator 3
+    is set the level falls at the fall rate, at most to p_floor, until comparator 1 is clear.
 
     The sign-off ramp runs from -33 dBm, below the static T1 of every
-    sample at slow_cold, to -14 dBm, past the highest T3 with the ramp's
-    lag."""
-    p_stop, t_start = -14.0, 45e-9
+    sample at slow_cold, to at most -14 dBm, past the highest T3 with the
+    ramp's lag. t_end bounds a run that climbs to -14 dBm and falls to the
+    floor."""
+    p_stop, p_floor, t_start = -14.0, -45.0, 45e-9
     t_stop = t_start + (p_stop - p_start) / rate_db_per_us * 1e-6
-    return {"p_start": p_start, "p_stop": p_stop, "t_on": 25e-9, "t_start": t_start, "t_stop": t_stop,
-            "t_end": t_stop + 15e-9}
+    return {"p_start": p_start, "p_stop": p_stop, "p_floor": p_floor, "t_on": 25e-9, "t_start": t_start,
+            "t_stop": t_stop, "fall": fall_db_per_us,
+            "t_end": t_stop + (p_stop - p_floor) / fall_db_per_us * 1e-6 + 15e-9}
 
 
 def exit_schedule(t3_dbm, fall_db_per_us=100.0):
@@ -39,15 +42,15 @@ def exit_schedule(t3_dbm, fall_db_per_us=100.0):
             "t_end": t_fall + (p_hold - p_floor) / fall_db_per_us * 1e-6}
 
 
-# Sign-off ramps at 100 dB/us from -33 dBm. THRESHOLDS_RATE_DB_US and
-# THRESHOLDS_START_DBM set a slower, longer ramp for the comparison with
-# near-static levels in the design notes, run outside sign-off, and
-# THRESHOLDS_FALL_DB_US does the same for the exit's fall; every run prints
-# the ramps that it used.
+# Sign-off ramps at 100 dB/us from -33 dBm and falls at 100 dB/us.
+# THRESHOLDS_RATE_DB_US and THRESHOLDS_START_DBM set a slower, longer ramp
+# for the comparison with near-static levels in the design notes, run
+# outside sign-off, and THRESHOLDS_FALL_DB_US does the same for both falls;
+# every run prints the ramps that it used.
 RATE_DB_PER_US = float(os.environ.get("THRESHOLDS_RATE_DB_US", "100"))
 START_DBM = float(os.environ.get("THRESHOLDS_START_DBM", "-33"))
 FALL_DB_PER_US = float(os.environ.get("THRESHOLDS_FALL_DB_US", "100"))
-RAMP = ramp_schedule(RATE_DB_PER_US, START_DBM)
+RAMP = ramp_schedule(RATE_DB_PER_US, START_DBM, FALL_DB_PER_US)
 F_RF = 5.2e9
 EMF_0DBM = math.sqrt(8 * 50 * 1e-3)
 
@@ -79,9 +82,18 @@ xleg0  leg_en0 0    vdd 0  sg13g2_buf_1
 xleg1  leg_en1 0    vdd 0  sg13g2_buf_1
 xleg2  leg_en2 vdd  vdd 0  sg13g2_buf_1
 
-* no signal, the ramp's first level, then the ramp, linear in dBm
-brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, time-{t_start})
-+                    / ({t_stop}-{t_start})) / 20) * sin(6.283185307 * {f_rf} * time)
+* no signal, the ramp's first level, then the ramp, linear in dBm, until the
+* time held by vpeak, which the control section sets when comparator 3 trips;
+* from there the level falls
+vpeak  peak   0  dc 1
+blevel level  0  v = (time < v(peak)) ? min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, time-{t_start})
++                    / ({t_stop}-{t_start}))
++                    : max({p_floor}, min({p_stop}, {p_start} + ({p_stop}-{p_start}) * max(0, v(peak)-{t_start})
++                    / ({t_stop}-{t_start})) - {fall} * 1e6 * max(0, time - v(peak)))
+* the operating point's first Newton steps see the level's steep slope in the
+* peak time, so the amplitude takes the level within the ramp's own bounds
+brf    emf    0  v = {emf0} * (time > {t_on}) * pow(10, min({p_stop}, max({p_floor}, v(level))) / 20)
++                    * sin(6.283185307 * {f_rf} * time)
 """ + MACRO + """
 * the RF ramp is costly, so the transient takes ngspice's default reltol; both
 * runs of a sample share its numerical error
@@ -92,9 +104,16 @@ set num_threads=1
 ac lin 1 {f_rf} {f_rf}
 let s1gain_db = db(v(xdut.c1))
 print s1gain_db
-* nothing is measured after the third comparator has tripped
+* the level rises until the third comparator has tripped, then falls until
+* the first is clear, and nothing is measured after that
 stop when v(flash2) > {v_stop}
 tran 10p {t_end} 0 1n
+let peak_s = time[length(time) - 1]
+print peak_s
+alter vpeak dc = peak_s
+delete all
+stop when v(flash0) < {v_low}
+resume
 rusage all
 set wr_singlescale
 set wr_vecnames
@@ -177,6 +196,20 @@ def trip_times(time, volts, vdd):
     return crossing(time, volts, vdd / 2, RAMP["t_start"])
 
 
+def fall_levels(time, flashes, level, peak, vdd):
+    """Levels at which comparators 1 and 2 fall once the level falls from its peak, in that order."""
+    return [float(numpy.interp(crossing(time, volts, vdd / 2, peak, rising=False), time, level))
+            for volts in flashes]
+
+
+def peak_time(text):
+    """The time at which the mode-4 run's level turned to fall, as its control section printed it."""
+    found = re.search(r"(?m)^peak_s\s*=\s*(\S+)", text)
+    if not found:
+        raise MeasurementError("the mode-4 run printed no time at which its level turned to fall")
+    return float(found[1])
+
+
 def exit_time(time, flash2, vdd, schedule):
     """Time at which comparator 3 leaves mode 1, its first falling crossing of vdd/2 once the level falls.
     It must be set when the fall starts, or the held level lies under the exit."""
@@ -221,13 +254,15 @@ def ngspice(folder, label, deck):
 
 
 def simulate(folder, label, header, netlist, root):
-    """Both runs of one sample; returns (T1, T2, T3 and the mode-1 exit in dBm, stage-1 gain in dB,
-    c1 amplitude and detector change at T1, CPU seconds and time points of both runs)."""
+    """Both runs of one sample; returns (T1, T2, T3, the falling trips of comparators 1 and 2 in mode 4
+    and the mode-1 exit in dBm, stage-1 gain in dB, c1 amplitude and detector change at T1, CPU seconds
+    and time points of both runs)."""
     table = f"{label}.dat"
     (folder / f"{label}.header.spice").write_text(header)
     vdd = setting("SIGNOFF_VDD")
     values = dict(RAMP, label=label, header=folder / f"{label}.header.spice", netlist=netlist, root=root,
-                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES), v_stop=0.9 * vdd)
+                  emf0=EMF_0DBM, f_rf=F_RF, table=table, columns=" ".join(FLASH + PROBES), v_stop=0.9 * vdd,
+                  v_low=0.1 * vdd)
     text = ngspice(folder, label, DECK.format(**values))
     gain = re.search(r"(?m)^s1gain_db\s*=\s*(\S+)", text)
     if not gain:
@@ -240,6 +275,8 @@ def simulate(folder, label, header, netlist, root):
     quiet = (columns["time"] > 15e-9) & (columns["time"] < RAMP["t_on"] - 5e-9)
     change = float(numpy.interp(first, columns["time"], detector) - detector[quiet].mean())
     levels = [float(ramp_level(when)) for when in trips]
+    levels += fall_levels(columns["time"], [columns[name] for name in FLASH[:2]], columns["v(level)"],
+                          peak_time(text), vdd)
 
     schedule = exit_schedule(levels[2], FALL_DB_PER_US)
     exit_label = f"{label}_exit"
@@ -308,7 +345,8 @@ def main():
     except (MeasurementError, OSError, KeyError) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
-    names = (("t1", "dev1"), ("t2", "dev2"), ("t3", "dev3"), ("exit", "dev_exit"))
+    names = (("t1", "dev1"), ("t2", "dev2"), ("t3", "dev3"), ("fall1", "dev_fall1"), ("fall2", "dev_fall2"),
+             ("exit", "dev_exit"))
     for (name, deviation), level, reference, distance in zip(names, sampled[0], nominal[0], spread):
         print(f"{name}_dbm = {level:.4f}")
         print(f"{name}_nominal_dbm = {reference:.4f}")

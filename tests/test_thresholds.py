@@ -110,6 +110,44 @@ def test_falling_crossing_after_a_time():
         thresholds.crossing(time, volts, 0.54, 500e-9)
 
 
+def test_ramp_schedule_bounds_the_fall():
+    fast, slow = thresholds.ramp_schedule(100, fall_db_per_us=100), thresholds.ramp_schedule(100, fall_db_per_us=10)
+    assert fast["t_end"] - fast["t_stop"] == pytest.approx((45.0 - 14.0) * 10e-9 + 15e-9)
+    assert slow["t_end"] - slow["t_stop"] == pytest.approx((45.0 - 14.0) * 100e-9 + 15e-9)
+    assert fast["fall"] == 100 and slow["fall"] == 10
+
+
+def mode4_fall(fall1, fall2):
+    """Comparators 1 and 2 set on the rise and clear at fall1 and fall2 on a level falling from -20 dBm at 140 ns."""
+    time = numpy.linspace(0, 400e-9, 4001)
+    level = numpy.where(time < 140e-9, -34.0 + time * 1e8, -20.0 - (time - 140e-9) * 1e8)
+    first = numpy.where((time > 60e-9) & (time < fall1), 1.08, 0.0)
+    second = numpy.where((time > 90e-9) & (time < fall2), 1.08, 0.0)
+    return time, [first, second], level
+
+
+def test_falling_trips_in_order_of_the_comparators():
+    time, flashes, level = mode4_fall(260e-9, 230e-9)
+    assert thresholds.fall_levels(time, flashes, level, 140e-9, 1.08) == pytest.approx([-32.0, -29.0], abs=0.02)
+    time, flashes, level = mode4_fall(230e-9, 260e-9)
+    assert thresholds.fall_levels(time, flashes, level, 140e-9, 1.08) == pytest.approx([-29.0, -32.0], abs=0.02)
+
+
+def test_falling_trip_clear_at_the_peak_or_never_clear_fails():
+    time, flashes, level = mode4_fall(130e-9, 230e-9)
+    with pytest.raises(MeasurementError):
+        thresholds.fall_levels(time, flashes, level, 140e-9, 1.08)
+    time, flashes, level = mode4_fall(500e-9, 230e-9)
+    with pytest.raises(MeasurementError):
+        thresholds.fall_levels(time, flashes, level, 140e-9, 1.08)
+
+
+def test_peak_time_from_the_log():
+    assert thresholds.peak_time("x\npeak_s = 1.402800e-07\n") == pytest.approx(140.28e-9)
+    with pytest.raises(MeasurementError):
+        thresholds.peak_time("peak = 1.4e-07\n")
+
+
 def exit_wave(set_at, release):
     """Comparator 3 set in the hold at set_at and released at release."""
     time = numpy.linspace(0, 300e-9, 3001)
