@@ -1497,15 +1497,26 @@ takes the level within the ramp's own bounds, -45 to -14 dBm.
 On sample 1 at slow_cold the level turns at -23.15 dBm, 143.7 ns into the
 run, and comparators 2 and 1 fall at -36.27 and -40.06 dBm, 9 and 10 dB
 under their rising trips on the ramp. det - rep follows the falling c1
-swing within about 10 mV, and the comparator's output lags det - rep by
-about 26 ns on both edges (comparator 1 sets at about 150 mV of det - rep on
-the rise and clears at about 46 mV on the fall, against its 80 mV tap), so
-at 100 dB/us each trip lies about 2.6 dB beyond its static level on the
-side of the ramp's motion. Samples 1 and 2 deviate by at most 0.37 and
-0.26 dB on the falling trips, against mismatch-free trips of -39.70 and
--36.00 dBm (signoff sim of the thresholds bench at slow_cold with two
-samples, extracted core).
+swing within about 10 mV. Against the trips bench's slow_cold trips
+(82.3 mV rising and 73.7 mV falling for comparator 1, 152.2 and 143.1 mV
+for comparator 2), comparator 1's output follows det - rep's crossings by
+28.8 ns on both edges and comparator 2's by 27.5 and 26.3 ns, so at
+100 dB/us each trip lies about 2.7 dB beyond its static level on the side
+of the ramp's motion, and the falling trips lie lower still by the
+hysteresis. Samples 1 and 2 deviate by at most 0.37 and 0.26 dB on the
+falling trips, against mismatch-free trips of -39.70 and -36.00 dBm (signoff
+sim of the thresholds bench at slow_cold with two samples, extracted core).
+In the .ci/run of commit ac382eb the 30 samples deviate by at most 0.55 and
+0.43 dB (sigma 0.22 and 0.19 dB) from the same mismatch-free trips, and T1
+to T3 and the exit keep their figures of the run of commit 9b47517 (0.41,
+0.46, 0.40 and 0.81 dB).
 
 The fall lengthens the mode-4 run from about 144 ns to about 313 ns of RF,
-and a sample's two runs took 273 to 288 s of CPU time with 39,160 to
-39,991 time points, against about 24,000 points before.
+and a sample's two runs take about 39,700 time points against about 24,000
+before. In the .ci/run of commit ac382eb the thresholds bench took 6756 s
+of ngspice time, and the whole run 225.1 core-minutes (222.8 user, 2.3
+system) and 39.4 minutes on this host's 8 cores. The host ran faster than
+in the run of commit ccff486: the benches that did not change took 1.25
+(strong), 1.30 (wakeup), 1.51 (model) and 1.95 (agc) times less ngspice
+time, so the fall costs the thresholds bench about two thirds more at equal
+speed.

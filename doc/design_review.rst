@@ -162,7 +162,7 @@ table, with the state of the circuit that is committed here.
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Open. The .ci/run of commit 9b47517 took 299.1 core-minutes and 52.1 minutes on this host's 8 cores, about 243 at the host's speed during the run of commit 38d2dec (269.6), after the model ramp was started early and the model fault aimed at the short trips bench (design notes 7.20). The thresholds bench alone takes 123 core-minutes, so 160 on the slowest host is not met (signoff/pending).
+     - Open. The .ci/run of commit ac382eb took 225.1 core-minutes and 39.4 minutes on this host's 8 cores, on a faster host than earlier runs, with the thresholds bench's mode-4 fall adding about two thirds to that bench (design notes 7.20 and 7.21). The thresholds bench alone took 113 core-minutes, so 160 on the slowest host is not met (signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.
@@ -261,5 +261,5 @@ extracted core.
      - major
      - The mode-1 exit spread 2.5 dB over 30 samples at slow_cold.
      - 2:1 split of single-emitter cascodes, 4/60 exit tap, 18 um2 detector clamp and follower.
-     - thresholds (exit_mismatch)
-     - Fixed, worst 0.81 dB (design notes 7.18).
+     - thresholds (exit_mismatch, fall1_mismatch, fall2_mismatch)
+     - Fixed, worst 0.81 dB; falling trips in mode 4 0.55 and 0.43 dB (design notes 7.18 and 7.21).

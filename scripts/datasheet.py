@@ -249,7 +249,9 @@ def render(run, label, lin, lin_source, burst, burst_commit, size, model_rows, m
                            width=fixed(width), height=fixed(height), peak_ghz=fixed(peak_frequency(run), 2),
                            lv_fast_hot=fixed(run.value("strong", "fast_hot", "lv_max_v"), 4),
                            exit_rise=fixed(run.value("model", "typical", "exit_rise_mv"), 1),
-                           exit_fall=fixed(run.value("model", "typical", "exit_fall_mv"), 1))
+                           exit_fall=fixed(run.value("model", "typical", "exit_fall_mv"), 1),
+                           fall1_below=fixed(thresholds[0][0] - thresholds[3][0], 1),
+                           fall2_below=fixed(thresholds[1][0] - thresholds[4][0], 1))
 
 
 def peak_frequency(run):
@@ -447,7 +449,10 @@ slow_cold, on a 100 dB/us ramp from -33 dBm, is given in the following table
 against the mismatch-free run of the same ramp (thresholds bench). Once
 comparator 3 is set, the same run falls at 100 dB/us in mode 4, and the
 levels at which comparators 2 and 1 fall are those at which the loop asks
-for modes 3 and 4 again. The
+for modes 3 and 4 again. Without mismatch they lie {fall2_below} and {fall1_below} dB
+under T2 and T1 of the same run, since the level falls through each
+comparator's hysteresis and the comparators lag det - rep by 26 to 29 ns on
+both edges at slow_cold (design notes 7.21). The
 mode-1 exit is the level at which comparator 3 falls in mode 1, from a run of
 each sample held in mode 1 3 dB under its own T3 and then falling at
 100 dB/us. The detector's release lags that fall, so the exit lies lower

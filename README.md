@@ -18,7 +18,7 @@ The first stage is an inductively degenerated cascode with a capacitor Cex betwe
 
 ## 1 Results
 
-The figures below come from the sign-off runs in `.ci/run` of commit 9b47517 on this machine (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml`), unless a row says otherwise. Every row that the .ci/run of commit 64f0c9b also had gave the same figure in both runs, except the gain-mode sequence at slow_cold, which the agc post of design notes 7.19 corrects. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
+The figures below come from the sign-off runs in `.ci/run` of commit ac382eb on this machine (`signoff run signoff/sniffhold.toml` and `signoff run signoff/lna_core.toml`), unless a row says otherwise. Every row that the .ci/run of commit 9b47517 also had gave the same figure in both runs. lna_core is drawn (build/gds/lna_core.gds from `make layout`), so every macro bench runs its extracted netlist, capacitance only. The other blocks are schematics. The sign-off run prints its figures in build/signoff/sniffhold/spec/table.md. That table marks the macro's rows as met on the schematic, since the macro is not drawn as a whole; the core netlist that its benches run is build/signoff/sniffhold/netlists/lna_core.spice, extracted by Magic. The datasheet (doc/datasheet.rst) gives every mode at every corner. The RF benches other than the model read the swing at c1 about 1 dB high with ngspice's own time step, so their absolute ramp levels lie about 1 dB low (design notes 7.17).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -40,6 +40,7 @@ The figures below come from the sign-off runs in `.ci/run` of commit 9b47517 on 
 | T3 in mode 2 and comparator 3's rising trip on the exit tap in mode 1, on 100 dB/us rising ramps (dBm) | | -20.5, -21.9 | -22.7, -24.5 | -17.9, -19.3 | strong, extracted core |
 | Rising exit trip below T3 (dB, at least 1) | at least 1 (project row) | 1.41 | 1.76 | 1.43 | strong, extracted core |
 | Mode-1 exit, the level at which comparator 3 falls in mode 1 on a 100 dB/us fall, mismatch-free (dBm), worst deviation of 30 samples (dB) | deviation at most 1 (project row) | | -33.92, 0.81 | | thresholds, extracted core |
+| Comparators 1 and 2 falling in mode 4 on a 100 dB/us fall from T3, mismatch-free (dBm), worst deviation of 30 samples (dB) | deviation at most 1 (project rows) | | -39.70, -36.00; 0.55, 0.43 | | thresholds, extracted core |
 | Largest sg13_lv terminal voltage, mode 1 at -8 dBm (V) | at most 1.32 (project row) | 1.206 | 1.198 | 1.3216, out of reach (design notes 7.6) | strong, extracted core |
 | Largest npn13G2 Vce, mode 1 at -8 dBm (V), SOA warnings | at most 1.6, none (project rows) | 1.379, 0 | 1.552, 0 | 1.233, 0 | strong, extracted core |
 | Largest abrupt burst in mode 4 that runs for 150 ns (dBm), largest within every device rating | | 0, -15 | 0, below -16 | -11, below -16 | `make burst` on commit 0444c9e, before the 2:1 split and the larger detector, doc/burst.rst, extracted core |
@@ -53,7 +54,7 @@ The figures below come from the sign-off runs in `.ci/run` of commit 9b47517 on 
 | Comparator 1's rising trip in det - rep, the model's T1 parameter (mV) | 72 to 88 (project row) | 80.6 | 82.3 | 77.6 | trips, block runs of the schematic comparator, ladder, detector and bias mirror |
 | Routing violations, worst setup and hold slack at slow and fast with 5% derate (ns) | 0, at least 0 | 0, 1.572, 0.124 | | | flow, stock OpenROAD flow |
 
-The loop leaves mode 1 only when comparator 3 falls below the exit tap less its hysteresis (det - rep of 41.0 mV rising and 32.1 mV falling at typical in the model's block runs), so a falling input keeps mode 1 several dB below these rising trips. The mode-1 exit is taken from a run of each sample held in mode 1 3 dB under its own T3 and then falling at 100 dB/us. The detector's release lags that fall by about 4 dB: on a 10 dB/us fall the mismatch-free exit at slow_cold is -29.8 dBm, and three samples deviate within 0.1 dB of their deviations on the fast fall (design notes 7.18).
+The loop leaves mode 1 only when comparator 3 falls below the exit tap less its hysteresis (det - rep of 41.0 mV rising and 32.1 mV falling at typical in the model's block runs), so a falling input keeps mode 1 several dB below these rising trips. The mode-1 exit is taken from a run of each sample held in mode 1 3 dB under its own T3 and then falling at 100 dB/us. The detector's release lags that fall by about 4 dB: on a 10 dB/us fall the mismatch-free exit at slow_cold is -29.8 dBm, and three samples deviate within 0.1 dB of their deviations on the fast fall (design notes 7.18). In the same bench each sample's mode-4 ramp falls at 100 dB/us once comparator 3 is set, and comparators 2 and 1, whose falls ask for modes 3 and 4 again, fall 8.9 and 9.6 dB under T2 and T1 without mismatch, since the level falls through their hysteresis and they lag det - rep by 26 to 29 ns on both edges (design notes 7.21).
 
 In that run the swapped ladder taps give an order error in the flash bench at every corner, the logic fault (a hold one cycle short) gives failures in the logic bench, and the core's planted layout fault fails LVS. The model fault slips the decimal point of the ladder's top segment, which takes every tap to about a sixth, and the trips bench, which makes the model's two comparator block runs alone, then gives comparator 1's trip at 12.8 to 16.6 mV against its row's 72 to 88 mV. The fading records of the envelope model are in doc/fading.rst. Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -74,7 +75,7 @@ make setup test    # the controller views and the pytest suite
 
 ## 3 Sign-off
 
-The project is signed off by `signoff`, a command that the project needs and does not contain. `signoff run signoff/sniffhold.toml` runs every bench at the locked corners and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. The .ci/run of commit 9b47517 took 52.1 minutes on this machine's 8 cores and 299.1 core-minutes, over the 160 core-minutes that it may take on the slowest host (signoff/pending, design notes 7.20).
+The project is signed off by `signoff`, a command that the project needs and does not contain. `signoff run signoff/sniffhold.toml` runs every bench at the locked corners and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. The .ci/run of commit ac382eb took 39.4 minutes on this machine's 8 cores and 225.1 core-minutes, over the 160 core-minutes that it may take on the slowest host (signoff/pending, design notes 7.20 and 7.21).
 
 ## 4 Pins
 
