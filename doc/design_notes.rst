@@ -1519,4 +1519,7 @@ system) and 39.4 minutes on this host's 8 cores. The host ran faster than
 in the run of commit ccff486: the benches that did not change took 1.25
 (strong), 1.30 (wakeup), 1.51 (model) and 1.95 (agc) times less ngspice
 time, so the fall costs the thresholds bench about two thirds more at equal
-speed.
+speed. The .ci/run of commit 7c48d6a, with the same circuits and benches,
+gave the same figures in 178.1 core-minutes (176.8 user, 1.3 system) and
+29.5 minutes, with 5927 s of ngspice time in the thresholds bench and agc
+runs of 411, 470 and 392 s.

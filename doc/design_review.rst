@@ -162,7 +162,7 @@ table, with the state of the circuit that is committed here.
      - The sign-off run took 58 to 80 minutes on 8 cores, about 300 core-minutes for the thresholds bench alone at its cost then.
      - A CPU budget for each bench and the measured CPU time of each in the design notes.
      - the sign-off run of CI
-     - Open. The .ci/run of commit ac382eb took 225.1 core-minutes and 39.4 minutes on this host's 8 cores, on a faster host than earlier runs, with the thresholds bench's mode-4 fall adding about two thirds to that bench (design notes 7.20 and 7.21). The thresholds bench alone took 113 core-minutes, so 160 on the slowest host is not met (signoff/pending).
+     - Open. The .ci/run of commit ac382eb took 225.1 core-minutes and 39.4 minutes on this host's 8 cores, and that of commit 7c48d6a 178.1 and 29.5, on a faster host than earlier runs, with the thresholds bench's mode-4 fall adding about two thirds to that bench (design notes 7.20 and 7.21). The thresholds bench alone took 99 to 113 core-minutes, so 160 on the slowest host is not met (signoff/pending).
    * - S6
      - major
      - Stage 2 compresses first. The input P1dB is about -23 dBm in every mode.

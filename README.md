@@ -75,7 +75,7 @@ make setup test    # the controller views and the pytest suite
 
 ## 3 Sign-off
 
-The project is signed off by `signoff`, a command that the project needs and does not contain. `signoff run signoff/sniffhold.toml` runs every bench at the locked corners and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. The .ci/run of commit ac382eb took 39.4 minutes on this machine's 8 cores and 225.1 core-minutes, over the 160 core-minutes that it may take on the slowest host (signoff/pending, design notes 7.20 and 7.21).
+The project is signed off by `signoff`, a command that the project needs and does not contain. `signoff run signoff/sniffhold.toml` runs every bench at the locked corners and holds each figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`. The .ci/run of commit ac382eb took 39.4 minutes on this machine's 8 cores and 225.1 core-minutes, and that of commit 7c48d6a, with the same circuits and benches, 29.5 minutes and 178.1 core-minutes, over the 160 core-minutes that it may take on the slowest host (signoff/pending, design notes 7.20 and 7.21).
 
 ## 4 Pins
 
