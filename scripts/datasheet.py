@@ -528,6 +528,8 @@ following items were open:
 - sg13_lv voltages over 1.32 V at PD release (the comparators' hysteresis
   switches) and at fast_hot mode steps (the bias mirror's decoder)
 - the run time of the whole sign-off on the slowest host of its kind
+- layouts of the peak detector, the comparators and the ladder, which run
+  as schematics
 - the budgets of the detector and comparator offsets, the detector's lag and
   the mirror's compliance, which no row judges
 - the mode-1 exit on a slow fall, 3.7 dB under the model's static T3 at
